@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# cells/primitive_tests.py  one test cell for each layout primitive
+# ----------------------------------------------------------------------------
+
+from ..primitives import Block, cmim_array, guard, hv_row, strap, tgate
+from ..primitives.block import union
+
+# test sizes in nm
+ROW = dict(w=2000, l=450, nf=4)
+PROW = dict(w=2000, l=400, nf=4)
+TGATE = dict(wn=1000, wp=2000, l=450)
+CMIM = dict(rows=2, columns=2, unit=10000)
+RING_DEVICE = dict(w=1000, l=450)
+
+
+def _row(name, kind, sizes, bulk):
+    block = Block(name)
+    row = hv_row(block, "m", kind, sizes["w"], sizes["l"], sizes["nf"], dummies=True)
+    ring = guard(block, "ring", "p" if kind == "n" else "n", ["m"], net=bulk)
+    (_, bottom), (_, top) = block.active("m")
+    source = strap(block, "m", range(0, sizes["nf"] + 1, 2), bottom + 145)
+    drain = strap(block, "m", range(1, sizes["nf"] + 1, 2), top - 145)
+
+    # dummy ties down to the ring
+    ring_box = block.pin_box("ring", "s")
+    for side in ("b0", "b1"):
+        tie = block.pin_box("m", side)
+        block.rect("Metal1", tie[0][0], ring_box[1][1] - 10, tie[1][0], tie[0][1] + 10)
+    block.port("S", "Metal2", source[0] - 100, bottom + 45, source[0] + 100, bottom + 245)
+    block.port("D", "Metal2", drain[0] - 100, top - 245, drain[0] + 100, top - 45)
+    gate = block.pin_box("m", "g")
+    block.port("G", "Metal1", *gate[0], *gate[1])
+    block.port(bulk, "Metal1", *ring_box[0], *ring_box[1])
+    return block
+
+
+def nmos_row():
+    return _row("pt_nmos_row", "n", ROW, "VSS")
+
+
+def pmos_row():
+    return _row("pt_pmos_row", "p", PROW, "VDD")
+
+
+def _ring(name, kind, net):
+    """The smallest device in a ring: the ring must tie its bulk for LVS to pass."""
+    block = Block(name)
+    hv_row(block, "m", "n" if kind == "p" else "p", RING_DEVICE["w"], RING_DEVICE["l"])
+    guard(block, "ring", kind, ["m"], net=net)
+    box = block.pin_box("ring", "s")
+    block.port(net, "Metal1", *box[0], *box[1])
+    for port, pin in (("D", "sd1"), ("G", "g"), ("S", "sd0")):
+        (x0, y0), (x1, y1) = block.pin_box("m", pin)
+        block.port(port, "Metal1", x0, y0, x1, y1)
+    return block
+
+
+def ptap_ring():
+    return _ring("pt_ptap_ring", "p", "VSS")
+
+
+def ntap_ring():
+    return _ring("pt_ntap_ring", "n", "VDD")
+
+
+def tgate_cell():
+    block = Block("pt_tgate")
+    t = tgate(block, "tg", **TGATE)
+    for net, key, layer in (("A", "a", "Metal2"), ("B", "b", "Metal2"), ("S", "s", "Metal1"),
+                            ("SB", "sb", "Metal1"), ("VSS", "vss", "Metal1"), ("VDD", "vdd", "Metal1")):
+        (x0, y0), (x1, y1) = t[key]
+        if layer == "Metal2":
+            x1 = x0 + 400
+        block.port(net, layer, x0, y0, x1, y1)
+    return block
+
+
+def cmim_cell():
+    block = Block("pt_cmim")
+    c = cmim_array(block, **CMIM)
+    (x0, y0), (x1, y1) = c["units"][0]
+    block.port("PLUS", "TopMetal1", x0, y0, x0 + 2000, y0 + 2000)
+    (bx0, by0), _ = c["bottom"]
+    block.port("MINUS", "Metal5", bx0, by0, bx0 + 500, by0 + 2000)
+    return block
+
+
+CELLS = {
+    "pt_nmos_row": nmos_row,
+    "pt_pmos_row": pmos_row,
+    "pt_ptap_ring": ptap_ring,
+    "pt_ntap_ring": ntap_ring,
+    "pt_tgate": tgate_cell,
+    "pt_cmim": cmim_cell,
+}
+
+
+def um(nm):
+    return f"{nm / 1000:g}u"
+
+
+def netlists():
+    """SPICE text of each test cell, from the same sizes as its layout."""
+    n, p, t, c = ROW, PROW, TGATE, CMIM
+    rows = []
+    for name, model, sizes, bulk in (("pt_nmos_row", "sg13_hv_nmos", n, "VSS"), ("pt_pmos_row", "sg13_hv_pmos", p, "VDD")):
+        rows.append((name, f"D G S {bulk}", [
+            f"XM1 D G S {bulk} {model} w={um(sizes['w'] * sizes['nf'])} l={um(sizes['l'])} ng={sizes['nf']}",
+            f"XDUMMY1 S {bulk} {bulk} {bulk} {model} w={um(sizes['w'])} l={um(sizes['l'])} ng=1",
+            f"XDUMMY2 S {bulk} {bulk} {bulk} {model} w={um(sizes['w'])} l={um(sizes['l'])} ng=1",
+        ]))
+    d = RING_DEVICE
+    rows.append(("pt_ptap_ring", "D G S VSS", [f"XM1 D G S VSS sg13_hv_nmos w={um(d['w'])} l={um(d['l'])} ng=1"]))
+    rows.append(("pt_ntap_ring", "D G S VDD", [f"XM1 D G S VDD sg13_hv_pmos w={um(d['w'])} l={um(d['l'])} ng=1"]))
+    rows.append(("pt_tgate", "A B S SB VDD VSS", [
+        f"XMN A S B VSS sg13_hv_nmos w={um(t['wn'])} l={um(t['l'])} ng=1",
+        f"XMP A SB B VDD sg13_hv_pmos w={um(t['wp'])} l={um(t['l'])} ng=1",
+    ]))
+    units = [f"XC{k + 1} PLUS MINUS cap_cmim w={um(c['unit'])} l={um(c['unit'])}" for k in range(c["rows"] * c["columns"])]
+    rows.append(("pt_cmim", "PLUS MINUS", units))
+    return {name: (ports, lines) for name, ports, lines in rows}

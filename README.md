@@ -1,0 +1,78 @@
+# lawn-synapse
+
+lawn-synapse is an analog weight cell for in-memory computing crossbars on IHP SG13G2. The cell is a floating memristor at 3.3 V, built from the kit's thick-oxide devices around a VDCCTA, with its state held on an on-chip cap_cmim capacitor. The layouts are drawn with the project's own laygo2 technology and primitive library for SG13G2.
+
+## 1. Cells
+
+The cells and libraries of the project are listed below.
+
+| name | kind | status |
+|---|---|---|
+| lawn_synapse.tech | laygo2 technology for SG13G2 and a writer to klayout.db | built |
+| lawn_synapse.primitives | hv MOS rows with end dummies, ptap and ntap guard rings, transmission gate, cap_cmim unit array | built |
+| holdcore | hold switch and 2 pF cap_cmim hold capacitor | layout clean in DRC and LVS |
+| memcell | the VDCCTA memristor cell | not built |
+| cab2x2, colreadout | 2x2 CAB and column read-out (stretch) | not built |
+
+The holdcore ports are listed below. The switch is a T-switch whose middle node follows the state in hold, so the NMOS-only inner switch sees no voltage across it.
+
+| port | function |
+|---|---|
+| Z | integrator output, joined to M while S is high and to F while S is low |
+| M | middle node of the T-switch |
+| H | hold node, top plate of the capacitor |
+| F | follower output that M and Z track in hold |
+| S, SB | write enable and its complement |
+| VDD, VSS | 3.3 V and ground; VSS also carries the bottom plate |
+
+## 2. Set-up
+
+The project needs the tools below on PATH, with PDK_ROOT pointing at a folder that holds ihp-sg13g2.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification |
+| ngspice, Magic, Netgen, KLayout | called by signoff |
+| Python 3.11, GNU make | generators and tests |
+
+The Python packages are installed into a virtual environment in the project folder.
+
+    python3 -m venv .venv
+    .venv/bin/pip install -e ".[test]"
+
+## 3. Use
+
+Two commands are used after set-up.
+
+    make        # layouts, then each signoff configuration once
+    make test   # the same build and sign-off, then pytest; prints signoff/pending
+
+`make` builds the GDS of every cell under build/gds and runs `signoff run` on signoff/primitives.toml and signoff/memcell.toml. The last line that signoff prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and SIGNOFF FAIL or ERROR fails the build. `make test` also runs the pytest suite and prints the open items.
+
+Further targets are listed below.
+
+| target | action |
+|---|---|
+| make layout | every GDS from source |
+| make netlists | rewrites netlists/*.spice from the generators |
+| make sizes | rewrites design/sizes.json from lawn_synapse/sizing.py |
+
+## 4. Files
+
+Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py. The netlists in netlists/ are written by lawn_synapse/netlist.py from the same sizes as the layout generators, and a test fails when a committed netlist or size file differs from its generator. GDS and every other output go under build/, which is never committed.
+
+| folder | contents |
+|---|---|
+| lawn_synapse/tech | layers, rules, templates and grids for SG13G2, and the GDS writer |
+| lawn_synapse/primitives | primitive generators |
+| lawn_synapse/cells | one generator for each cell, and the primitive test cells |
+| design | sizes.json |
+| netlists | SPICE netlists, one for each cell |
+| benches | ngspice decks |
+| signoff | configurations, the locked limits and the list of open items |
+| doc | design review table |
+| tests | pytest files, with own inputs in tests/cases |
+
+## 5. Open items
+
+signoff/pending is the one list of unmet figures and of the cells, views and checks not yet built. CI prints it, and no release is cut while it holds a row.
