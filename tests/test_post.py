@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# tests/test_post.py  post scripts of the memcell benches
+# ----------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import hyst_post  # noqa: E402
+import pulse_post  # noqa: E402
+import retention_post  # noqa: E402
+from postlib import PostError  # noqa: E402
+
+
+def figures(module, folder):
+    found = {}
+    for name, value in module.compute(folder):
+        found.setdefault(name, []).append(value)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# retention
+# ----------------------------------------------------------------------------
+
+def write_retention(folder, gmin=1e-7, gmax=5e-7, drifts=None):
+    drifts = drifts or {}
+    lines = [f"gmin = {gmin}", f"gmax = {gmax}"]
+    for state in retention_post.STATES:
+        for hold in retention_post.HOLDS:
+            before = gmin + 0.5 * (gmax - gmin)
+            lines.append(f"{state}_{hold}_before = {before}")
+            lines.append(f"{state}_{hold}_after = {before + drifts.get((state, hold), 0.0)}")
+    (folder / "retention.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_retention_drift_just_past_limit(tmp_path):
+    write_retention(tmp_path, drifts={("mid", "pos"): 0.0201 * 4e-7})
+    assert figures(retention_post, tmp_path)["drift_pct"][0] == pytest.approx(2.01)
+
+
+def test_retention_takes_the_worst_in_either_order(tmp_path):
+    write_retention(tmp_path, drifts={("low", "zero"): 0.01 * 4e-7, ("high", "neg"): -0.03 * 4e-7})
+    assert figures(retention_post, tmp_path)["drift_pct"][0] == pytest.approx(3.0)
+    write_retention(tmp_path, drifts={("low", "zero"): -0.03 * 4e-7, ("high", "neg"): 0.01 * 4e-7})
+    assert figures(retention_post, tmp_path)["drift_pct"][0] == pytest.approx(3.0)
+
+
+def test_retention_collapsed_window_prints_100(tmp_path):
+    write_retention(tmp_path, gmin=1e-7, gmax=3.99e-7)
+    found = figures(retention_post, tmp_path)
+    assert found["drift_pct"] == [100.0]
+    assert found["window_ratio"][0] == pytest.approx(3.99)
+    write_retention(tmp_path, gmin=1e-7, gmax=4.0e-7)
+    assert figures(retention_post, tmp_path)["drift_pct"] == [0.0]
+
+
+def test_retention_pinned_state_prints_100(tmp_path):
+    # a shorted hold capacitor: both ends read the same G
+    write_retention(tmp_path, gmin=2e-7, gmax=2e-7)
+    assert figures(retention_post, tmp_path)["drift_pct"] == [100.0]
+
+
+def test_retention_refuses_non_positive_gmin(tmp_path):
+    write_retention(tmp_path, gmin=-1e-7, gmax=5e-7)
+    with pytest.raises(PostError, match="not positive"):
+        figures(retention_post, tmp_path)
+
+
+def test_retention_missing_and_garbled_input(tmp_path):
+    with pytest.raises(PostError, match="not written"):
+        figures(retention_post, tmp_path)
+    (tmp_path / "retention.txt").write_text("gmin = 1e-7\ngmax = 5e-7\n")
+    with pytest.raises(PostError, match="lacks"):
+        figures(retention_post, tmp_path)
+    write_retention(tmp_path)
+    with open(tmp_path / "retention.txt", "a") as handle:
+        handle.write("mid_pos_after = nan?\n")
+    with pytest.raises(PostError, match="cannot read"):
+        figures(retention_post, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# hysteresis
+# ----------------------------------------------------------------------------
+
+def memristor_wave(frequency, offset=0.0, points=2000, rate=2000.0, g0=2e-7, dg=1e-7):
+    """A flux-controlled memristor: G falls with the integral of V (decremental)."""
+    rows = []
+    period = 1 / frequency
+    for k in range(points + 1):
+        t = 2 * period * k / points
+        v = math.sin(2 * math.pi * frequency * t)
+        flux = (1 - math.cos(2 * math.pi * frequency * t)) / (2 * math.pi * frequency)
+        g = g0 - dg * rate * flux
+        rows.append((t, v, g * v + offset))
+    return rows
+
+
+def write_wave(folder, tag, rows, names=("time", "vd", "ip")):
+    text = " ".join(names) + "\n" + "".join(" ".join(f"{x:.9e}" for x in row) + "\n" for row in rows)
+    (folder / f"hyst_{tag}.txt").write_text(text)
+
+
+def write_hyst(folder, offset=0.0):
+    for tag, frequency in hyst_post.FREQUENCIES:
+        write_wave(folder, tag, memristor_wave(frequency, offset))
+
+
+def test_hyst_pinched_loop_has_no_zero_crossing_current(tmp_path):
+    write_hyst(tmp_path)
+    found = figures(hyst_post, tmp_path)
+    assert found["zero_cross_1k_pct"][0] < 0.05
+    assert len(found["lobe_fall_ratio"]) == 3
+    # the lobe area of this memristor falls as 1/f
+    expected = [1.5, 5 / 1.5, 2.0]
+    for ratio, hand in zip(found["lobe_fall_ratio"], expected):
+        assert ratio == pytest.approx(hand, rel=0.02)
+
+
+def test_hyst_offset_current_sets_the_figure(tmp_path):
+    write_hyst(tmp_path, offset=4e-9)
+    rows = memristor_wave(1e3, 4e-9)
+    peak = max(abs(row[2]) for row in rows[len(rows) // 2:])
+    assert figures(hyst_post, tmp_path)["zero_cross_1k_pct"][0] == pytest.approx(4e-9 / peak * 100, rel=0.01)
+
+
+def test_zero_crossing_takes_the_largest_in_either_order():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    voltage = [-1.0, 1.0, -1.0, 1.0, -1.0]
+    assert hyst_post.zero_cross_pct(time, voltage, [0.0, 2.0, 0.0, 1.0, 0.0]) == pytest.approx(50.0)
+    assert hyst_post.zero_cross_pct(time, voltage, [0.0, 1.0, 0.0, 2.0, 0.0]) == pytest.approx(50.0)
+
+
+def test_hyst_equal_loops_give_ratio_one(tmp_path):
+    # a state rate that grows with frequency keeps every loop the same
+    for tag, frequency in hyst_post.FREQUENCIES:
+        write_wave(tmp_path, tag, memristor_wave(frequency, rate=2.0 * frequency))
+    for ratio in figures(hyst_post, tmp_path)["lobe_fall_ratio"]:
+        assert ratio == pytest.approx(1.0, rel=1e-6)
+
+
+def test_hyst_missing_file_column_and_points(tmp_path):
+    with pytest.raises(PostError, match="not written"):
+        figures(hyst_post, tmp_path)
+    write_hyst(tmp_path)
+    write_wave(tmp_path, "5k", memristor_wave(5e3), names=("time", "vd", "i"))
+    with pytest.raises(PostError, match="no column ip"):
+        figures(hyst_post, tmp_path)
+    write_wave(tmp_path, "5k", memristor_wave(5e3, points=40))
+    with pytest.raises(PostError, match="fewer than"):
+        figures(hyst_post, tmp_path)
+
+
+def test_hyst_garbled_row(tmp_path):
+    write_hyst(tmp_path)
+    with open(tmp_path / "hyst_1k.txt", "a") as handle:
+        handle.write("1e-3 0.5\n")
+    with pytest.raises(PostError, match="2 fields for 3 names"):
+        figures(hyst_post, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# pulses
+# ----------------------------------------------------------------------------
+
+def write_pulses(folder, inc, dec, gmin=1e-7, gmax=5e-7):
+    (folder / "pulse_ends.txt").write_text(f"gmin = {gmin}\ngmax = {gmax}\n")
+    (folder / "pulse_inc.txt").write_text("g\n" + "".join(f"{g}\n" for g in inc))
+    (folder / "pulse_dec.txt").write_text("g\n" + "".join(f"{g}\n" for g in dec))
+
+
+def staircase(start, stop, count):
+    return [start + (stop - start) * min(k, count) / count for k in range(count + 20)]
+
+
+def test_pulse_counts_from_10_to_90_percent(tmp_path):
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(5e-7, 1e-7, 50))
+    found = figures(pulse_post, tmp_path)
+    assert found["steps_inc"] == [80]
+    assert found["steps_dec"] == [40]
+    assert found["steps_inc_reached"] == [1]
+
+
+def test_pulse_counts_just_either_side_of_the_limit(tmp_path):
+    # 20 and 18 pulses across the window give 16 and 15 pulses from 10 to 90 %
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 20), staircase(5e-7, 1e-7, 18))
+    found = figures(pulse_post, tmp_path)
+    assert found["steps_inc"] == [16]
+    assert found["steps_dec"] == [15]
+
+
+def test_pulse_train_that_runs_backwards_fails(tmp_path):
+    write_pulses(tmp_path, staircase(1e-7, 0.9e-7, 100), staircase(5e-7, 1e-7, 50))
+    with pytest.raises(PostError, match="incremental train moved G the other way"):
+        figures(pulse_post, tmp_path)
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(5e-7, 5.5e-7, 50))
+    with pytest.raises(PostError, match="decremental train moved G the other way"):
+        figures(pulse_post, tmp_path)
+
+
+def test_pulse_train_too_short_gives_a_lower_bound(tmp_path):
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 400)[:200], staircase(5e-7, 1e-7, 50))
+    found = figures(pulse_post, tmp_path)
+    assert found["steps_inc_reached"] == [0]
+    assert found["steps_inc"] == [200 - 40]
+
+
+def test_pulse_missing_and_garbled_input(tmp_path):
+    with pytest.raises(PostError, match="not written"):
+        figures(pulse_post, tmp_path)
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(5e-7, 1e-7, 50), gmax=0.5e-7)
+    with pytest.raises(PostError, match="no window"):
+        figures(pulse_post, tmp_path)
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(5e-7, 1e-7, 50))
+    (tmp_path / "pulse_dec.txt").write_text("g\n1e-7\nx\n")
+    with pytest.raises(PostError, match="cannot read"):
+        figures(pulse_post, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# the scripts as signoff runs them
+# ----------------------------------------------------------------------------
+
+def test_post_script_exits_1_without_its_input(tmp_path):
+    result = subprocess.run([sys.executable, str(BENCHES / "retention_post.py")], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "retention.txt was not written" in result.stderr
+
+
+def test_post_script_prints_figures(tmp_path):
+    write_retention(tmp_path, drifts={("mid", "zero"): 0.01 * 4e-7})
+    result = subprocess.run([sys.executable, str(BENCHES / "retention_post.py")], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0
+    assert "drift_pct = 1" in result.stdout
