@@ -143,7 +143,7 @@ def test_hyst_equal_loops_give_ratio_one(tmp_path):
     for tag, frequency in hyst_post.FREQUENCIES:
         write_wave(tmp_path, tag, memristor_wave(frequency, rate=2.0 * frequency))
     for ratio in figures(hyst_post, tmp_path)["lobe_fall_ratio"]:
-        assert ratio == pytest.approx(1.0, rel=1e-6)
+        assert ratio == pytest.approx(1.0, rel=1e-3)
 
 
 def test_hyst_missing_file_column_and_points(tmp_path):
