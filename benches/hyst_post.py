@@ -8,29 +8,37 @@ from postlib import PostError, main, table
 
 FREQUENCIES = (("1k", 1e3), ("1k5", 1.5e3), ("5k", 5e3), ("10k", 10e3))
 LEAST_POINTS = 50
+ZERO = 1e-9
 
 
 def second_period(columns, frequency):
+    """Samples from the last one at or before one period to the first at or after two."""
     time, voltage, current = columns["time"], columns["vd"], columns["ip"]
     period = 1 / frequency
-    keep = [k for k, t in enumerate(time) if period * (1 - 1e-6) <= t <= 2 * period * (1 + 1e-6)]
+    slack = period * 1e-6  # wrdata keeps nine digits
+    first = max([k for k, t in enumerate(time) if t <= period + slack], default=None)
+    last = min([k for k, t in enumerate(time) if t >= 2 * period - slack], default=None)
+    if first is None or last is None:
+        raise PostError(f"the run at {frequency:g} Hz does not span two periods")
+    keep = range(first, last + 1)
     if len(keep) < LEAST_POINTS:
         raise PostError(f"{len(keep)} points in the second period at {frequency:g} Hz, fewer than {LEAST_POINTS}")
     return [time[k] for k in keep], [voltage[k] for k in keep], [current[k] for k in keep]
 
 
 def crossings(time, voltage, current):
-    """Current at each zero crossing of the voltage, by linear interpolation."""
+    """Current at each zero crossing of the voltage, by linear interpolation.
+
+    A sample within ZERO of the peak voltage counts as a crossing itself."""
+    tiny = ZERO * max(abs(v) for v in voltage)
     found = []
-    for k in range(len(time) - 1):
-        va, vb = voltage[k], voltage[k + 1]
-        if va == 0:
-            found.append((time[k], current[k]))
-        elif va * vb < 0:
-            share = va / (va - vb)
+    for k in range(len(time)):
+        if abs(voltage[k]) <= tiny:
+            if not found or time[k] - found[-1][0] > 0.01 * (time[-1] - time[0]):
+                found.append((time[k], current[k]))
+        elif k + 1 < len(time) and abs(voltage[k + 1]) > tiny and voltage[k] * voltage[k + 1] < 0:
+            share = voltage[k] / (voltage[k] - voltage[k + 1])
             found.append((time[k] + share * (time[k + 1] - time[k]), current[k] + share * (current[k + 1] - current[k])))
-    if voltage[-1] == 0:
-        found.append((time[-1], current[-1]))
     return found
 
 

@@ -1,0 +1,81 @@
+* pulse.sp  0.5 V, 10 us pulses at a 20 us period, incremental then decremental
+* ----------------------------------------------------------------------------
+
+.param vcm = 1.65
+.param tprog = 2m
+.param tread = 50u
+.param pulses = 250
+.param period = 20u
+.param width = 10u
+.param edge = 10n
+.param lag = 1u
+
+* high end, low end, then the two trains; G is read at +0.5 V with S low
+* in the second half of every period
+.param ta = tprog
+.param tb = {ta + tread}
+.param tc = {tb + tprog}
+.param td = {tc + tread}
+.param tinc = td
+.param tdec = {tinc + pulses * period}
+.param tend = {tdec + pulses * period}
+
+VDD vdd 0 {vdd}
+VCMREF vcm 0 {vcm}
+VN n 0 {vcm}
+
+* write pulses: the incremental train is cancelled at tdec, where the
+* decremental train starts
+VPROG p1 n pwl(0 -1 {ta+lag} -1 {ta+lag+edge} 0.5 {tb} 0.5 {tb+edge} 1 {tc+lag} 1 {tc+lag+edge} 0.5 {td} 0.5 {td+edge} 0)
+VINC p2 p1 pulse(0 -0.5 {tinc} {edge} {edge} {width} {period})
+VSTOP p3 p2 pulse(0 0.5 {tdec} {edge} {edge} {width} {period})
+VDEC p4 p3 pulse(0 0.5 {tdec} {edge} {edge} {width} {period})
+VREAD p5 p4 pulse(0 0.5 {tinc+width+lag} {edge} {edge} {period-width-2*lag} {period})
+VP p p5 0
+VSPROG s1 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {tb+lag} 0 {tb+lag+edge} {vdd} {tc} {vdd} {tc+edge} 0)
+VSTRAIN s s1 pulse(0 {vdd} {tinc} {edge} {edge} {width} {period})
+XDUT p n s vcm vdd 0 memcell
+
+.csparam tb = {tb}
+.csparam td = {td}
+.csparam tinc = {tinc}
+.csparam tdec = {tdec}
+.csparam pulses = {pulses}
+.csparam period = {period}
+.csparam width = {width}
+.tran 0.1u {tend} 0 2u
+
+.control
+run
+let ip = -i(VP)
+let early = 1e-6
+
+* window ends, programmed in this run
+let t1 = tb - early
+meas tran ihi find ip at=$&t1
+let t1 = td - early
+meas tran ilo find ip at=$&t1
+let gmax = ihi / 0.5
+let gmin = ilo / 0.5
+echo "gmin = $&gmin" > pulse_ends.txt
+echo "gmax = $&gmax" >> pulse_ends.txt
+
+* one read before each train and one after every pulse
+echo "g" > pulse_inc.txt
+echo "$&gmin" >> pulse_inc.txt
+echo "g" > pulse_dec.txt
+let k = 0
+while k < 2 * pulses
+  let t1 = tinc + (k + 1) * period - 2 * early
+  meas tran iread find ip at=$&t1
+  let gread = iread / 0.5
+  if k < pulses
+    echo "$&gread" >> pulse_inc.txt
+  end
+  if k >= pulses - 1
+    echo "$&gread" >> pulse_dec.txt
+  end
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# tests/test_benches.py  memcell benches on an ideal cell of known figures
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MOCK = ROOT / "tests" / "cases" / "mock_memcell.spice"
+POSTS = {"hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py"}
+
+
+def run(bench, folder, mock=MOCK):
+    """The deck as signoff would run it, with the ideal cell in place of memcell."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    header = [lines[0], ".param vdd=3.3 vmid=1.0 tmid=0.3m", f".include {mock}"]
+    (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr[-2000:]
+    output = result.stdout
+    if bench in POSTS:
+        post = subprocess.run([sys.executable, str(ROOT / "benches" / POSTS[bench])], capture_output=True,
+                              text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+        assert post.returncode == 0, post.stderr
+        output += post.stdout
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", output):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def test_window(tmp_path):
+    found = run("window", tmp_path)
+    assert found["gmin_us"][0] == pytest.approx(0.05, rel=1e-3)
+    assert found["gmax_us"][0] == pytest.approx(0.25, rel=1e-3)
+    assert found["gmax_gmin"][0] == pytest.approx(5.0, rel=1e-3)
+    assert found["idd_ua"] == pytest.approx([10.0] * 6, rel=1e-3)
+
+
+def test_hyst(tmp_path):
+    found = run("hyst", tmp_path)
+    assert found["zero_cross_1k_pct"][0] < 0.1
+    # the ideal cell's lobe area falls as 1/f
+    assert found["lobe_fall_ratio"] == pytest.approx([1.5, 5 / 1.5, 2.0], rel=0.02)
+
+
+def test_pulse(tmp_path):
+    # 10 mV a pulse over a 1.2 V state range: 120 pulses, 96 from 10 to 90 %
+    found = run("pulse", tmp_path)
+    assert found["steps_inc"][0] == pytest.approx(96, abs=1)
+    assert found["steps_dec"][0] == pytest.approx(96, abs=1)
+
+
+def test_retention(tmp_path):
+    found = run("retention", tmp_path)
+    assert found["window_ratio"][0] == pytest.approx(5.0, rel=1e-3)
+    assert found["drift_pct"][0] < 0.05
+
+
+def test_mc_pair(tmp_path):
+    found = run("mc_pair", tmp_path)
+    assert found["ga_us"][0] == pytest.approx(0.15, rel=1e-3)
+    assert abs(found["dg_pct"][0]) < 1e-6
+
+
+def test_array(tmp_path):
+    found = run("array", tmp_path)
+    assert found["wrong_cells"] == [0]
+    assert found["disturb_pct"][0] < 1e-3
+
+
+@pytest.fixture
+def reversed_mock(tmp_path):
+    """The ideal cell with the state's sense swapped: a positive voltage raises G."""
+    text = MOCK.read_text().replace(".param k=2000", ".param k=-2000")
+    text = text.replace("(v(P,N) > 0) && (v(hold) < xhi)", "(v(P,N) < 0) && (v(hold) < xhi)")
+    text = text.replace("(v(P,N) < 0) && (v(hold) > xlo)", "(v(P,N) > 0) && (v(hold) > xlo)")
+    path = tmp_path / "reversed.spice"
+    path.write_text(text)
+    return path
+
+
+def test_pulse_fails_on_a_reversed_cell(tmp_path, reversed_mock):
+    with pytest.raises(AssertionError, match="no window to step through"):
+        run("pulse", tmp_path, reversed_mock)
+
+
+def test_window_sees_a_reversed_cell(tmp_path, reversed_mock):
+    found = run("window", tmp_path, reversed_mock)
+    assert found["gmax_gmin"][0] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_array_counts_cells_that_cannot_be_written(tmp_path):
+    stuck = tmp_path / "stuck.spice"
+    stuck.write_text(MOCK.read_text().replace(".param k=2000", ".param k=0"))
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    found = run("array", folder, stuck)
+    assert found["wrong_cells"] == [4]
