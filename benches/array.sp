@@ -31,6 +31,10 @@ VR2 r2 c0 pwl(0 1 {a0+tprog} 1 {a0+tprog+edge} 0 {a0+tprog+tread} 0 {a0+tprog+tr
 + {a4+edge} -1 {a4+tprog} -1 {a4+tprog+edge} 0 {a4+tprog+tread} 0 {a4+tprog+tread+edge} 0.5 {a4+tprog+2*tread} 0.5 {a5+edge} 1 {a5+tprog} 1
 + {a5+tprog+edge} 0 {a5+tprog+tread} 0 {a5+tprog+tread+edge} 0.5 {a5+tprog+2*tread} 0.5)
 VC0 c0 0 {vcm}
+IB11 vdd ib11 {ibias}
+IB12 vdd ib12 {ibias}
+IB21 vdd ib21 {ibias}
+IB22 vdd ib22 {ibias}
 VS1 s1 0 pwl(0 {1*vdd} {a0+tprog} {1*vdd} {a0+tprog+edge} {0*vdd} {a0+tprog+tread} {0*vdd} {a0+tprog+tread+edge} {0*vdd} {a0+tprog+2*tread} {0*vdd} {a1+edge} {1*vdd} {a1+tprog} {1*vdd}
 + {a1+tprog+edge} {0*vdd} {a1+tprog+tread} {0*vdd} {a1+tprog+tread+edge} {0*vdd} {a1+tprog+2*tread} {0*vdd} {a2+edge} {1*vdd} {a2+tprog} {1*vdd} {a2+tprog+edge} {0*vdd} {a2+tprog+tread} {0*vdd}
 + {a2+tprog+tread+edge} {0*vdd} {a2+tprog+2*tread} {0*vdd} {a3+edge} {0*vdd} {a3+tprog} {0*vdd} {a3+tprog+edge} {0*vdd} {a3+tprog+tread} {0*vdd} {a3+tprog+tread+edge} {0*vdd} {a3+tprog+2*tread} {0*vdd}
@@ -41,10 +45,10 @@ VS2 s2 0 pwl(0 {1*vdd} {a0+tprog} {1*vdd} {a0+tprog+edge} {0*vdd} {a0+tprog+trea
 + {a2+tprog+tread+edge} {0*vdd} {a2+tprog+2*tread} {0*vdd} {a3+edge} {1*vdd} {a3+tprog} {1*vdd} {a3+tprog+edge} {0*vdd} {a3+tprog+tread} {0*vdd} {a3+tprog+tread+edge} {0*vdd} {a3+tprog+2*tread} {0*vdd}
 + {a4+edge} {0*vdd} {a4+tprog} {0*vdd} {a4+tprog+edge} {0*vdd} {a4+tprog+tread} {0*vdd} {a4+tprog+tread+edge} {0*vdd} {a4+tprog+2*tread} {0*vdd} {a5+edge} {1*vdd} {a5+tprog} {1*vdd}
 + {a5+tprog+edge} {0*vdd} {a5+tprog+tread} {0*vdd} {a5+tprog+tread+edge} {0*vdd} {a5+tprog+2*tread} {0*vdd})
-X11 r1 c1 s1 vcm vdd 0 memcell
-X12 r1 c2 s2 vcm vdd 0 memcell
-X21 r2 c1 s1 vcm vdd 0 memcell
-X22 r2 c2 s2 vcm vdd 0 memcell
+X11 r1 c1 s1 vcm vdd 0 ib11 memcell
+X12 r1 c2 s2 vcm vdd 0 ib12 memcell
+X21 r2 c1 s1 vcm vdd 0 ib21 memcell
+X22 r2 c2 s2 vcm vdd 0 ib22 memcell
 
 .csparam a0 = {a0}
 .csparam a1 = {a1}

@@ -7,9 +7,10 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
+IB vdd ib {ibias}
 VP p n sin(0 1 {freq})
 VS s 0 {vdd}
-XDUT p n s vcm vdd 0 memcell
+XDUT p n s vcm vdd 0 ib memcell
 
 * each frequency starts from the nominal mid-window state
 .ic v(xdut.hold) = {vmid}

@@ -6,11 +6,13 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
+IBA vdd iba {ibias}
+IBB vdd ibb {ibias}
 VS s 0 0
 VPA pa n 0.5
 VPB pb n 0.5
-XA pa n s vcm vdd 0 memcell
-XB pb n s vcm vdd 0 memcell
+XA pa n s vcm vdd 0 iba memcell
+XB pb n s vcm vdd 0 ibb memcell
 
 .ic v(xa.hold) = {vmid} v(xb.hold) = {vmid}
 .tran 0.1u 20u

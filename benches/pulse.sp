@@ -4,10 +4,10 @@
 .param vcm = 1.65
 .param tprog = 2m
 .param tread = 50u
-.param pulses = 250
+.param pulses = 200
 .param period = 20u
 .param width = 10u
-.param edge = 10n
+.param edge = 100n
 .param lag = 1u
 
 * high end, low end, then the two trains; G is read at +0.5 V with S low
@@ -23,6 +23,7 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
+IB vdd ib {ibias}
 
 * write pulses: the incremental train is cancelled at tdec, where the
 * decremental train starts
@@ -34,7 +35,7 @@ VREAD p5 p4 pulse(0 0.5 {tinc+width+lag} {edge} {edge} {period-width-2*lag} {per
 VP p p5 0
 VSPROG s1 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {tb+lag} 0 {tb+lag+edge} {vdd} {tc} {vdd} {tc+edge} 0)
 VSTRAIN s s1 pulse(0 {vdd} {tinc} {edge} {edge} {width} {period})
-XDUT p n s vcm vdd 0 memcell
+XDUT p n s vcm vdd 0 ib memcell
 
 .csparam tb = {tb}
 .csparam td = {td}

@@ -28,6 +28,9 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
+IBZ vdd ibz {ibias}
+IBP vdd ibp {ibias}
+IBN vdd ibn {ibias}
 VW w n pwl(0 -1 {p0} -1 {p0+edge} -0.5 {p0+tcomp} -0.5 {p0+tcomp+edge} 0.5 {o0+lag} 0.5 {o0+lag+edge} 0
 + {r0} 0 {r0+edge} 0.5 {e0} 0.5 {e0+edge} 1 {p1} 1 {p1+edge} -0.5 {p1+tcomp} -0.5 {p1+tcomp+edge} 0.5
 + {o1+lag} 0.5 {o1+lag+edge} 0 {r1} 0 {r1+edge} 0.5 {e1} 0.5 {e1+edge} 1 {m2} 1 {m2+edge} -1 {p2} -1
@@ -41,9 +44,9 @@ VHPOS pp w pwl(0 0 {o0+lag} 0 {o0+lag+edge} 0.5 {r0} 0.5 {r0+edge} 0 {o1+lag} 0 
 + {r1+edge} 0 {o2+lag} 0 {o2+lag+edge} 0.5 {r2} 0.5 {r2+edge} 0)
 VHNEG pn w pwl(0 0 {o0+lag} 0 {o0+lag+edge} -0.5 {r0} -0.5 {r0+edge} 0 {o1+lag} 0 {o1+lag+edge} -0.5 {r1} -0.5
 + {r1+edge} 0 {o2+lag} 0 {o2+lag+edge} -0.5 {r2} -0.5 {r2+edge} 0)
-XZERO pz n s vcm vdd 0 memcell
-XPOS pp n s vcm vdd 0 memcell
-XNEG pn n s vcm vdd 0 memcell
+XZERO pz n s vcm vdd 0 ibz memcell
+XPOS pp n s vcm vdd 0 ibp memcell
+XNEG pn n s vcm vdd 0 ibn memcell
 
 .csparam o0 = {o0}
 .csparam e0 = {e0}

@@ -28,12 +28,13 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
+IB vdd ib {ibias}
 VP p n pwl(0 -1 {ta+lag} -1 {ta+lag+edge} 0.5 {tb} 0.5 {tb+edge} -1 {tc+lag} -1 {tc+lag+edge} 0.5
 + {td} 0.5 {td+edge} 0 {te} 0 {te+edge} 1 {tf} 1 {tf+edge} -1 {tg} -1 {tg+edge} 1 {th+lag} 1 {th+lag+edge} 0.5
 + {ti} 0.5 {ti+edge} 1 {tj+lag} 1 {tj+lag+edge} 0.5 {tk} 0.5 {tk+edge} 0 {tl} 0 {tl+edge} 1 {tm} 1 {tm+edge} -1 {tn} -1)
 VS s 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {tb+lag} 0 {tb+lag+edge} {vdd} {tc} {vdd} {tc+edge} 0
 + {tg+lag} 0 {tg+lag+edge} {vdd} {th} {vdd} {th+edge} 0 {ti+lag} 0 {ti+lag+edge} {vdd} {tj} {vdd} {tj+edge} 0)
-XDUT p n s vcm vdd 0 memcell
+XDUT p n s vcm vdd 0 ib memcell
 
 .csparam tb = {tb}
 .csparam td = {td}

@@ -15,8 +15,8 @@ def subcircuit(name, ports, lines):
 
 
 def netlists():
-    from .cells import holdcore, primitive_tests
-    return {**primitive_tests.netlists(), **holdcore.netlists()}
+    from .cells import holdcore, memcell, primitive_tests
+    return {**primitive_tests.netlists(), **holdcore.netlists(), **memcell.netlists()}
 
 
 def main(argv=None):

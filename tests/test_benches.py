@@ -20,7 +20,7 @@ def run(bench, folder, mock=MOCK):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    header = [lines[0], ".param vdd=3.3 vmid=1.0 tmid=0.3m", f".include {mock}"]
+    header = [lines[0], ".param vdd=3.3 vmid=1.0 tmid=0.3m ibias=1u", f".include {mock}"]
     (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr[-2000:]
@@ -41,7 +41,8 @@ def test_window(tmp_path):
     assert found["gmin_us"][0] == pytest.approx(0.05, rel=1e-3)
     assert found["gmax_us"][0] == pytest.approx(0.25, rel=1e-3)
     assert found["gmax_gmin"][0] == pytest.approx(5.0, rel=1e-3)
-    assert found["idd_ua"] == pytest.approx([10.0] * 6, rel=1e-3)
+    # 10 uA in the cell and the 1 uA bias current, counted too
+    assert found["idd_ua"] == pytest.approx([11.0] * 6, rel=1e-3)
 
 
 def test_hyst(tmp_path):
