@@ -61,7 +61,7 @@ MEMCELL = {
     "XWD": ("p", 1.0, 4.0),
     "XWU": ("p", 1.0, 4.0),
     "XCL": ("n", 2.0, 1.0),
-    "XCH": ("p", 0.4, 4.0),
+    "XCH": ("p", 8.0, 1.0),
 
     # follower from the hold node
     "XFT": ("p", 2.0, 2.0),
@@ -96,13 +96,129 @@ def load(path=SIZES):
         raise ValueError(f"{path} is not JSON: {error}") from None
 
 
+# ----------------------------------------------------------------------------
+# predictions at every corner
+# ----------------------------------------------------------------------------
+
+ROWS = (
+    ("i0", "tail current I0", 1e6, "uA"),
+    ("i_write", "write current into Z", 1e9, "nA"),
+    ("c_hold", "hold capacitance", 1e12, "pF"),
+    ("rc_equivalent", "integration time constant at 0.5 V", 1e3, "ms"),
+    ("step", "state step, 0.5 V for 10 us", 1e3, "mV"),
+    ("swing_1k", "state swing, 1 V at 1 kHz", 1e3, "mV"),
+    ("rhigh_squares", "rhigh X resistor for the same RC", 1e-3, "k squares"),
+    ("state_low", "state range, low end", 1, "V"),
+    ("state_high", "state range, high end", 1, "V"),
+    ("switch_passes", "inner NMOS switch passes up to", 1, "V"),
+    ("follower_high", "follower follows up to", 1, "V"),
+    ("g_low", "G at the low end, read at 0.5 V", 1e6, "uS"),
+    ("g_high", "G at the high end, read at 0.5 V", 1e6, "uS"),
+    ("window_ratio", "Gmax/Gmin", 1, ""),
+    ("supply_high", "supply at the high end, bias counted", 1e6, "uA"),
+    ("g_extreme_over_mid", "G(extreme)/G(mid), 1 kHz sine", 1, ""),
+    ("compression", "peak current at 1 V over G(mid) x 1 V", 1, ""),
+    ("zero_cross_budget", "zero-crossing share at 10 mV offset", 100, "%"),
+    ("offset_sigma", "input pair sigma(Vos)", 1e3, "mV"),
+    ("pair_sigma", "sigma of dG between two cells", 100, "%"),
+    ("pair_sigma_patched", "the same, one input device at W/2 and L/2", 100, "%"),
+    ("leak_budget", "hold leakage budget, 85 C", 1e12, "pA"),
+    ("injection", "inner switch charge injection as S falls", 1e3, "mV"),
+    ("injection_share", "injection over the state window", 100, "%"),
+    ("widening_to_fail", "switch width factor that fails retention", 1, "x"),
+)
+
+
+# design checks on the predictions: figure, bound, and the sense of the bound
+CHECKS = (
+    ("window_ratio", 4.0, "min", "Gmax/Gmin at least 4"),
+    ("g_low", 0.01e-6, "min", "Gmin at least 0.01 uS"),
+    ("supply_high", 50e-6, "max", "supply at most 50 uA"),
+    ("pair_sigma", 0.016, "max", "pair sigma at most the 1.6 % design target"),
+    ("zero_cross_budget", 0.02, "max", "zero-crossing share below 2 % at 10 mV offset"),
+    ("step_count", 16 / 0.8, "min", "state window of at least 20 steps (16 from 10 to 90 %)"),
+    ("switch_margin", 0.0, "min", "state high end inside what the inner switch passes"),
+    ("follower_margin", 0.0, "min", "state high end inside what the follower follows"),
+)
+
+
+def derived(figures):
+    """Figures the checks read that combine two predictions."""
+    window = figures["state_high"] - figures["state_low"]
+    return {"step_count": window / figures["step"],
+            "switch_margin": figures["switch_passes"] - figures["state_high"],
+            "follower_margin": figures["follower_high"] - figures["state_high"]}
+
+
+def worst(found, key, sense):
+    """The corner with the worst value of a figure: least for a min bound, greatest for a max bound."""
+    pick = min if sense == "min" else max
+    return pick(found.items(), key=lambda item: item[1][key])
+
+
+def checks(found):
+    """(text, corner, value, bound, met) for each design check at its worst corner."""
+    rows = []
+    for key, bound, sense, text in CHECKS:
+        corner, figures = worst(found, key, sense)
+        value = figures[key]
+        met = value >= bound if sense == "min" else value <= bound
+        rows.append((text, corner, value, bound, met))
+    return rows
+
+
+def predictions(table=None, devices=None):
+    """{corner: {figure: value}} for the sizes given, at every corner of design/devices.json."""
+    from . import analysis
+    table = table or sizes()
+    devices = devices or analysis.load_devices()
+    found = {}
+    for name in (key for key in devices if key != "comment"):
+        corner = analysis.Corner(name, devices)
+        figures = analysis.analyse(table, corner)
+        figures["pair_sigma_patched"] = analysis.analyse(table, corner, pair_patch=True)["pair_sigma"]
+        figures.update(derived(figures))
+        found[name] = figures
+    return found
+
+
+def report(found):
+    corners = list(found)
+    lines = [f"{'figure':44s}" + "".join(f"{name:>10s}" for name in corners)]
+    for key, label, scale, unit in ROWS:
+        cells = "".join(f"{found[name][key] * scale:10.3g}" for name in corners)
+        lines.append(f"{label + (' (' + unit + ')' if unit else ''):44s}{cells}")
+    return "\n".join(lines)
+
+
+def bench_parameters(found):
+    """The nominal mid-window state and the time from the low end to it, at the typical corner."""
+    typical = found["tt"]
+    middle = typical["state_mid"]
+    time = (middle - typical["state_low"]) * typical["c_hold"] / typical["i_write"]
+    return (f"* bench_params.spice  nominal state figures for the memcell benches\n"
+            f"* Generated by lawn_synapse/sizing.py; do not edit.\n"
+            f".param ibias = {IBIAS_UA:g}u\n"
+            f".param vmid = {middle:.3f}\n"
+            f".param tmid = {time * 1e3:.3f}m\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write design/sizes.json.")
+    parser = argparse.ArgumentParser(description="Write design/sizes.json and print the hand analysis.")
     parser.add_argument("--out", default=str(SIZES))
+    parser.add_argument("--print-only", action="store_true")
     args = parser.parse_args(argv)
-    text = json.dumps(sizes(), indent=2) + "\n"
-    Path(args.out).write_text(text)
-    print(args.out)
+    found = predictions()
+    print(report(found))
+    print()
+    for text, corner, value, bound, met in checks(found):
+        print(f"{'met ' if met else 'MISS'} {text:60s} {value:10.4g} at {corner} (bound {bound:g})")
+    if args.print_only:
+        return 0
+    Path(args.out).write_text(json.dumps(sizes(), indent=2) + "\n")
+    (Path(args.out).parent / "bench_params.spice").write_text(bench_parameters(found))
+    from . import netlist
+    netlist.main(["--out", str(Path(args.out).parent.parent / "netlists")])
     return 0
 
 

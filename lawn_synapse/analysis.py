@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# analysis.py  hand analysis of the memcell at one corner
+# ----------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+DEVICES = Path(__file__).resolve().parent.parent / "design" / "devices.json"
+BOLTZMANN_Q = 8.617333e-5
+SURFACE = 0.8
+
+# kit figures used by hand
+CAP_AREA = 1.5e-15                  # F per um2 of cap_cmim at the typical corner
+CAP_EDGE = 40e-18                   # F per um of cap_cmim edge
+CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+COX = 3.9 * 8.854e-12 / 7.4256e-9 * 1e-12   # F per um2, from the hv toxo
+OVERLAP = 0.064                     # um of gate overlap on each side (hv lov)
+RHIGH_SHEET = 1360.0                # ohm per square
+
+# mismatch coefficients of the architecture: Vt in V um, current factor in um
+AVT = {"n": 7e-3, "p": 4.5e-3}
+ABETA = {"n": 0.005, "p": 0.004}
+
+# benches
+READ = 0.5            # V across the cell when G is read
+PULSE = (0.5, 10e-6)  # write pulse amplitude and width
+HOLD = 10e-3          # retention hold time
+DRIFT_LIMIT = 0.02    # retention row
+ZERO_CROSS_GAIN = 1.3 # zero crossings at the state extremes: share = 1.3 Vos / 1 V
+OFFSET_BUDGET = 10e-3
+SWITCH_ON = 10e-9     # least current of an inner switch that passes the state
+
+
+class AnalysisError(ValueError):
+    pass
+
+
+def load_devices(path=DEVICES):
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"{path} does not exist; run python -m lawn_synapse.characterise")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise AnalysisError(f"{path} is not JSON: {error}") from None
+
+
+@dataclass
+class Device:
+    """gm/Id lookups on the characterised Id(Vgs) of one device kind at one corner."""
+
+    kind: str
+    vgs: np.ndarray
+    current: np.ndarray
+    n: float
+    gamma: float
+    ut: float
+
+    def vgs_at(self, w, l, current, vsb=0.0):
+        """Gate-source voltage that carries current through W/L, with the NMOS body effect."""
+        per_ratio = current / (w / l)
+        log = np.log(np.maximum(self.current, 1e-30))
+        if not log[0] < math.log(per_ratio) < log[-1]:
+            raise AnalysisError(f"{current:.3g} A through {w}/{l} is outside the characterised range")
+        shift = self.gamma * (math.sqrt(SURFACE + vsb) - math.sqrt(SURFACE)) if self.kind == "n" else 0.0
+        return float(np.interp(math.log(per_ratio), log, self.vgs)) + shift
+
+    def current_at(self, w, l, vgs, vsb=0.0):
+        shift = self.gamma * (math.sqrt(SURFACE + vsb) - math.sqrt(SURFACE)) if self.kind == "n" else 0.0
+        return float(np.interp(vgs - shift, self.vgs, self.current)) * (w / l)
+
+    def gm_over_id(self, w, l, current):
+        step = 1e-3
+        low, high = self.vgs_at(w, l, current * (1 - step)), self.vgs_at(w, l, current * (1 + step))
+        return 2 * step / (high - low)
+
+
+class Corner:
+    """Devices, supply, temperature and capacitor corner of one specification corner."""
+
+    def __init__(self, name, devices):
+        if name not in devices:
+            raise AnalysisError(f"design/devices.json has no corner {name}")
+        entry = devices[name]
+        self.name, self.vdd, self.temp, self.cap = name, entry["vdd"], entry["temp"], entry["cap"]
+        ut = BOLTZMANN_Q * (self.temp + 273.15)
+        self.device = {}
+        for kind, key in (("n", "nmos"), ("p", "pmos")):
+            data = entry[key]
+            self.device[kind] = Device(kind, np.array(data["table"]["vgs"]), np.array(data["table"]["id"]),
+                                       data["n"], data.get("gamma", 0.0), ut)
+
+
+def ratio(devices, out, reference):
+    a, b = devices[out], devices[reference]
+    return (a["w"] / a["l"]) / (b["w"] / b["l"])
+
+
+def hold_capacitance(hold, corner):
+    cap = hold["cap"]
+    unit = cap["unit"]
+    per_unit = unit * unit * CAP_AREA + 4 * unit * CAP_EDGE
+    return cap["rows"] * cap["columns"] * per_unit * CAP_SCALE[corner.cap]
+
+
+def mirror_error(corner, devices, names, current):
+    """Sigma of the current ratio of matched devices carrying one current each."""
+    total = 0.0
+    for name in names:
+        device = devices[name]
+        area = device["w"] * device["l"]
+        kind = device["kind"]
+        gm_over_id = corner.device[kind].gm_over_id(device["w"], device["l"], current)
+        total += (ABETA[kind] ** 2 + (gm_over_id * AVT[kind]) ** 2) / area
+    return math.sqrt(total)
+
+
+def analyse(sizes, corner, pair_patch=False):
+    """Predicted figures of the memcell at one corner, in SI units.
+
+    pair_patch halves W and L of one input device, as the mis-sized pair fault does."""
+    memcell, hold = sizes["memcell"], sizes["holdcore"]
+    d = memcell["devices"]
+    n, p = corner.device["n"], corner.device["p"]
+    vdd, vcm = corner.vdd, memcell["vcm"]
+    ibias = memcell["ibias_ua"] * 1e-6
+    found = {}
+
+    # bias currents, from the mirror ratios
+    i0 = ibias * ratio(d, "XT1", "XB0")
+    i_bias_p = ibias * ratio(d, "XB1", "XB0")
+    i_write = i_bias_p * ratio(d, "XWT", "XB2")
+    i_follower = i_bias_p * ratio(d, "XFT", "XB2")
+    found.update(i0=i0, i_write=i_write, i_follower=i_follower)
+
+    # integration onto the hold capacitor; the write pair saturates, so the
+    # state moves at i_write / C for any write voltage past a few n UT
+    c_hold = hold_capacitance(hold, corner)
+    found["c_hold"] = c_hold
+    found["rc_equivalent"] = c_hold * READ / i_write
+    found["step"] = i_write * PULSE[1] / c_hold
+    found["swing_1k"] = i_write * 0.5e-3 / c_hold
+
+    # a rhigh X resistor that integrates V/R onto C with the same time constant
+    r_x = found["rc_equivalent"] / c_hold
+    found["rhigh_squares"] = r_x / RHIGH_SHEET
+
+    # state range: the Z clamps sit one gate voltage either side of VCM
+    clamp_n = d["XCL"]
+    low = vcm - n.vgs_at(clamp_n["w"], clamp_n["l"], i_write, vsb=vcm - 0.65)
+    clamp_p = d["XCH"]
+    high = vcm + p.vgs_at(clamp_p["w"], clamp_p["l"], i_write)
+    found.update(state_low=low, state_high=high)
+
+    # what the NMOS inner switch passes (gate at VDD) and the follower follows
+    switch = hold["inner_switch"]
+    passed = 0.0
+    for level in np.arange(0.0, vdd, 0.005):
+        if vdd - level < n.vgs_at(switch["w"], switch["l"], SWITCH_ON, vsb=level):
+            break
+        passed = level
+    follower_in = d["XF1"]
+    follower_high = vdd - p.vgs_at(follower_in["w"], follower_in["l"], i_follower / 2) - 4 * p.ut
+    found.update(switch_passes=passed, follower_high=follower_high)
+
+    # conductance: the triode degeneration set by the state through XCTL; the
+    # bridge current is the forward less the reverse saturation current of
+    # each half, and the pair's gate voltages take their share of the voltage
+    pair, half, ctl, shifter = d["XM1"], d["XRA"], d["XCTL"], d["XLS"]
+
+    def gate_drive(state, common):
+        i_ctl = n.current_at(ctl["w"], ctl["l"], state)
+        i_shift = max(i_ctl * ratio(d, "XLC", "XLD"), 1e-13)
+        source = common - n.vgs_at(pair["w"], pair["l"], i0, vsb=common - 0.9)
+        source = common - n.vgs_at(pair["w"], pair["l"], i0, vsb=source)
+        return source, source + p.vgs_at(shifter["w"], shifter["l"], i_shift), i_ctl
+
+    def bridge(source, gate, across):
+        forward = n.current_at(half["w"], half["l"], gate - source, vsb=source)
+        reverse = n.current_at(half["w"], half["l"], gate - source - across / 2, vsb=source)
+        return forward - reverse
+
+    def conductance(state, across=READ):
+        """Terminal current over voltage, by bisection on the bridge current."""
+        source, gate, _ = gate_drive(state, vcm + across / 2)
+        low_current, high_current = 0.0, i0 * (1 - 1e-6)
+        for _ in range(60):
+            current = (low_current + high_current) / 2
+            shift = n.vgs_at(pair["w"], pair["l"], i0 + current) - n.vgs_at(pair["w"], pair["l"], i0 - current)
+            if bridge(source, gate, max(across - shift, 0.0)) > current:
+                low_current = current
+            else:
+                high_current = current
+        return 2 * low_current / across
+
+    middle = (low + high) / 2
+    g_low, g_high, g_mid = conductance(low), conductance(high), conductance(middle)
+    i_ctl_high = gate_drive(high, vcm)[2]
+    found["i_ctl_high"] = i_ctl_high
+    found.update(g_low=g_low, g_high=g_high, g_mid=g_mid, state_mid=middle,
+                 window_ratio=g_high / g_low if g_low > 0 else math.inf)
+
+    # supply at the high end: six tail-sized branches, the bias chain, the
+    # write and follower tails, and the control current twice
+    supply = (6 * i0 + ibias + i_bias_p + i_write + i_follower + i_ctl_high * (1 + ratio(d, "XLC", "XLD")))
+    found["supply_high"] = supply
+
+    # zero crossings: G at the state extremes of the 1 kHz sine over G(mid),
+    # and the compression of the peak current at 1 V
+    small = conductance(middle, 0.02)
+    extreme = max(conductance(min(middle + found["swing_1k"] / 2, high), 0.02),
+                  conductance(max(middle - found["swing_1k"] / 2, low), 0.02)) / small
+    compression = conductance(middle, 1.0) / small
+    found.update(g_extreme_over_mid=extreme, compression=compression)
+    found["zero_cross_budget"] = ZERO_CROSS_GAIN * OFFSET_BUDGET / 1.0 * extreme / compression
+
+    # mismatch of two cells at mid-window, read at +0.5 V
+    i_read = g_mid * READ
+    pair = d["XM1"]
+    pair_area = pair["w"] * pair["l"]
+    patched = pair_area / 4 if pair_patch else pair_area
+    vos = AVT["n"] * math.sqrt(1 / pair_area + 1 / patched)
+    paths = [
+        ("tails", mirror_error(corner, d, ["XT1", "XT2"], i0)),
+        ("pmos copies", mirror_error(corner, d, ["XD2", "XPP"], i0)),
+        ("pmos copies", mirror_error(corner, d, ["XD1", "XPA"], i0)),
+        ("nmos mirror", mirror_error(corner, d, ["XNA", "XNP"], i0)),
+    ]
+    per_cell = (vos / READ) ** 2 + sum((i0 * error / i_read) ** 2 for _, error in paths)
+
+    # the gate drive of the bridge: shifter and bridge thresholds, and the
+    # control current through XCTL and the XLD/XLC mirror
+    source, gate, i_ctl = gate_drive(middle, vcm + READ / 2)
+    i_shift = i_ctl * ratio(d, "XLC", "XLD")
+    sensitivity = (bridge(source, gate + 1e-3, READ / 2) / bridge(source, gate, READ / 2) - 1) / 1e-3
+    control = math.hypot(mirror_error(corner, d, ["XLD", "XLC"], i_ctl),
+                         mirror_error(corner, d, ["XCTL"], i_ctl))
+    drive = math.sqrt(AVT["p"] ** 2 / (shifter["w"] * shifter["l"]) + AVT["n"] ** 2 / (2 * half["w"] * half["l"])
+                      + (control / p.gm_over_id(shifter["w"], shifter["l"], i_shift)) ** 2)
+    per_cell += (sensitivity * drive) ** 2
+    found["offset_sigma"] = vos
+    found["pair_sigma"] = math.sqrt(2) * math.sqrt(per_cell)
+
+    # retention: leakage budget and the charge the inner switch injects as S falls
+    window = high - low
+    found["leak_budget"] = DRIFT_LIMIT * window * c_hold / HOLD
+    gate_area = switch["w"] * switch["l"]
+    channel = gate_area * COX * max(vdd - middle - n.vgs_at(switch["w"], switch["l"], 1e-9, vsb=middle), 0.0)
+    overlap = switch["w"] * OVERLAP * COX * vdd
+    injection = (channel / 2 + overlap) / c_hold
+    found["injection"] = injection
+    found["injection_share"] = injection / window
+    found["widening_to_fail"] = DRIFT_LIMIT / found["injection_share"]
+    return found
