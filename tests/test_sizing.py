@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# tests/test_sizing.py  hand analysis against hand calculations
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lawn_synapse import analysis, characterise, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return analysis.load_devices()
+
+
+@pytest.fixture(scope="module")
+def typical(devices):
+    return analysis.analyse(sizing.sizes(), analysis.Corner("tt", devices))
+
+
+def test_bias_currents_from_mirror_ratios(typical):
+    # IBIAS through XB0 4/25: tails 7.5/32, XB1 0.4/50 into XB2 2/2, then XWT 0.4/10 and XFT 2/2
+    assert typical["i0"] == pytest.approx(1e-6 * (7.5 / 32) / (4 / 25), rel=1e-9)
+    assert typical["i_write"] == pytest.approx(1e-6 * (0.4 / 50) / (4 / 25) * (0.4 / 10), rel=1e-9)
+    assert typical["i_follower"] == pytest.approx(50e-9, rel=1e-9)
+
+
+def test_integration_figures(typical, devices):
+    hand_c = 4 * (18.4 ** 2 * 1.5e-15 + 4 * 18.4 * 40e-18)
+    assert typical["c_hold"] == pytest.approx(hand_c, rel=1e-9)
+    assert typical["rc_equivalent"] == pytest.approx(hand_c * 0.5 / 2e-9, rel=1e-6)
+    assert typical["step"] == pytest.approx(2e-9 * 10e-6 / hand_c, rel=1e-6)
+    assert typical["step"] == pytest.approx(9.79e-3, rel=0.01)
+    # 0.5 V / 2 nA is 250 Mohm of rhigh at 1360 ohm a square
+    assert typical["rhigh_squares"] == pytest.approx(0.5 / 2e-9 / 1360, rel=1e-6)
+    slow = analysis.analyse(sizing.sizes(), analysis.Corner("ss_hot", devices))
+    assert slow["c_hold"] == pytest.approx(1.1 * hand_c, rel=1e-9)
+
+
+def test_supply_and_leakage_budget(typical):
+    hand = 6 * typical["i0"] + 1e-6 + 50e-9 + 2e-9 + 50e-9 + 2 * typical["i_ctl_high"]
+    assert typical["supply_high"] == pytest.approx(hand, rel=1e-6)
+    window = typical["state_high"] - typical["state_low"]
+    assert typical["leak_budget"] == pytest.approx(0.02 * window * typical["c_hold"] / 10e-3, rel=1e-9)
+    # a 1 V window on 2 pF allows 4 pA
+    assert 0.02 * 1.0 * 2e-12 / 10e-3 == pytest.approx(4e-12)
+
+
+def test_pair_offset_from_the_kit_coefficient(devices):
+    table = sizing.sizes()
+    corner = analysis.Corner("tt", devices)
+    plain = analysis.analyse(table, corner)
+    patched = analysis.analyse(table, corner, pair_patch=True)
+    assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 36), rel=1e-9)
+    assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 36 + 4 / 36), rel=1e-9)
+    assert patched["pair_sigma"] > plain["pair_sigma"]
+
+
+def test_conductance_rises_with_the_state(typical):
+    assert 0 < typical["g_low"] < typical["g_mid"] < typical["g_high"]
+    assert typical["state_low"] < typical["state_mid"] < typical["state_high"]
+
+
+def test_injection_hand_value(typical):
+    hold = sizing.HOLDCORE["inner_switch"]
+    assert typical["injection"] > hold["w"] * 0.064 * analysis.COX * 3.3 / typical["c_hold"]
+    assert typical["widening_to_fail"] == pytest.approx(0.02 / typical["injection_share"], rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# device lookups on a device whose current is exactly exponential
+# ----------------------------------------------------------------------------
+
+def exponential(n=1.5, temp=27.0, gamma=0.5):
+    ut = analysis.BOLTZMANN_Q * (temp + 273.15)
+    vgs = np.arange(0.0, 2.5, 0.001)
+    return analysis.Device("n", vgs, 1e-12 * np.exp(vgs / (n * ut)), n, gamma, ut)
+
+
+def test_weak_inversion_lookups():
+    device = exponential()
+    ut = device.ut
+    vgs = device.vgs_at(2, 1, 2e-9)
+    assert vgs == pytest.approx(1.5 * ut * math.log(1e-9 / 1e-12), abs=1e-4)
+    assert device.current_at(2, 1, vgs) == pytest.approx(2e-9, rel=1e-3)
+    assert device.gm_over_id(2, 1, 2e-9) == pytest.approx(1 / (1.5 * ut), rel=1e-3)
+    shift = 0.5 * (math.sqrt(0.8 + 1.0) - math.sqrt(0.8))
+    assert device.vgs_at(2, 1, 2e-9, vsb=1.0) == pytest.approx(vgs + shift, abs=1e-6)
+
+
+def test_lookup_outside_the_table_fails():
+    with pytest.raises(analysis.AnalysisError, match="outside"):
+        exponential().vgs_at(1, 1, 1e-20)
+
+
+def test_mirror_error_hand_value(devices):
+    corner = analysis.Corner("tt", devices)
+    corner.device["n"] = exponential()
+    table = {"a": {"kind": "n", "w": 4.0, "l": 4.0}, "b": {"kind": "n", "w": 4.0, "l": 4.0}}
+    gm = 1 / (1.5 * corner.device["n"].ut)
+    hand = math.sqrt(2 * (0.005 ** 2 + (gm * 7e-3) ** 2) / 16)
+    assert analysis.mirror_error(corner, table, ["a", "b"], 1e-9) == pytest.approx(hand, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# checks and the worst corner
+# ----------------------------------------------------------------------------
+
+def test_worst_corner_in_either_order():
+    found = {"a": {"x": 1.0}, "b": {"x": 2.0}}
+    assert sizing.worst(found, "x", "min")[0] == "a"
+    assert sizing.worst(found, "x", "max")[0] == "b"
+    found = {"b": {"x": 2.0}, "a": {"x": 1.0}}
+    assert sizing.worst(found, "x", "min")[0] == "a"
+    assert sizing.worst(found, "x", "max")[0] == "b"
+
+
+@pytest.mark.parametrize("key, bound, sense, text", sizing.CHECKS)
+def test_each_check_just_past_its_bound(key, bound, sense, text):
+    step = max(abs(bound) * 1e-3, 1e-6)
+    inside = bound + step if sense == "min" else bound - step
+    outside = bound - step if sense == "min" else bound + step
+    for value, met in ((inside, True), (bound, True), (outside, False)):
+        rows = {row[0]: row for row in sizing.checks({"tt": {k: (value if k == key else good(k)) for k, *_ in sizing.CHECKS}})}
+        assert rows[text][4] is met, (text, value)
+
+
+def good(key):
+    """A value that meets the check of key."""
+    bound, sense = next((b, s) for k, b, s, _ in sizing.CHECKS if k == key)
+    return bound * 2 + 1 if sense == "min" else bound / 2 - 1
+
+
+# ----------------------------------------------------------------------------
+# inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_and_garbled_devices(tmp_path):
+    with pytest.raises(analysis.AnalysisError, match="does not exist"):
+        analysis.load_devices(tmp_path / "devices.json")
+    (tmp_path / "devices.json").write_text("{tt")
+    with pytest.raises(analysis.AnalysisError, match="not JSON"):
+        analysis.load_devices(tmp_path / "devices.json")
+
+
+def test_unknown_corner(devices):
+    with pytest.raises(analysis.AnalysisError, match="no corner nokit_hot"):
+        analysis.Corner("nokit_hot", devices)
+
+
+def test_committed_bench_parameters_are_current():
+    text = sizing.bench_parameters(sizing.predictions())
+    assert (ROOT / "design" / "bench_params.spice").read_text() == text
+
+
+def test_committed_devices_match_a_fresh_sweep(devices):
+    corner = characterise.corners()["tt"]
+    with tempfile.TemporaryDirectory() as scratch:
+        fresh = characterise.measure(corner, Path(scratch))
+    for kind in ("nmos", "pmos"):
+        assert fresh[kind]["vth"] == pytest.approx(devices["tt"][kind]["vth"], abs=1e-3)
+        assert fresh[kind]["n"] == pytest.approx(devices["tt"][kind]["n"], rel=1e-3)
