@@ -14,7 +14,7 @@ SOURCES  := $(shell find lawn_synapse -name '*.py') design/sizes.json
 CONFIGS  := primitives memcell
 VERDICTS := $(CONFIGS:%=build/verdict/%.txt)
 
-.PHONY: all test layout netlists sizes signoff pytest pending
+.PHONY: all test layout netlists sizes devices signoff pytest pending
 
 # ----------------------------------------------------------------------------
 # main targets
@@ -38,6 +38,9 @@ signoff: $(VERDICTS)
 sizes:
 	$(PYTHON) -m lawn_synapse.sizing
 
+devices:
+	$(PYTHON) -m lawn_synapse.characterise
+
 netlists:
 	$(PYTHON) -m lawn_synapse.netlist
 
@@ -56,7 +59,7 @@ $(GDS) &: $(SOURCES)
 # ----------------------------------------------------------------------------
 
 build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml signoff/pending $(GDS) \
-		$(wildcard netlists/*.spice) $(wildcard benches/*)
+		design/bench_params.spice $(wildcard netlists/*.spice) $(wildcard benches/*)
 	@mkdir -p $(dir $@)
 	$(SIGNOFF) run signoff/$*.toml | tee $@.part
 	@mv $@.part $@

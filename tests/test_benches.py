@@ -105,3 +105,20 @@ def test_array_counts_cells_that_cannot_be_written(tmp_path):
     folder.mkdir()
     found = run("array", folder, stuck)
     assert found["wrong_cells"] == [4]
+
+
+def test_sedge(tmp_path):
+    found = run("sedge", tmp_path)
+    assert found["dump_pct"] == pytest.approx([0.0, 0.0], abs=0.01)
+
+
+def test_write_mc(tmp_path):
+    # five 10 mV steps from the 1.0 V state: 0.2 uS x 0.05 / 1.2 over 0.15 uS
+    found = run("write_mc", tmp_path)
+    assert found["wrong_way"] == [0]
+    assert found["up_pct"][0] == pytest.approx(100 * 0.2 * 0.05 / 1.2 / 0.15, rel=0.02)
+    assert found["down_pct"][0] == pytest.approx(100 * 0.2 * 0.05 / 1.2 / 0.15, rel=0.02)
+
+
+def test_write_mc_counts_a_reversed_cell(tmp_path, reversed_mock):
+    assert run("write_mc", tmp_path, reversed_mock)["wrong_way"] == [2]

@@ -1,0 +1,55 @@
+* write_mc.sp  sense of short pulse trains from mid-window, one mismatch sample
+* ----------------------------------------------------------------------------
+
+.param vcm = 1.65
+.param period = 20u
+.param width = 10u
+.param pulses = 5
+.param edge = 100n
+.param lag = 1u
+.param tread = 20u
+
+* a read, five -0.5 V pulses, a read, five +0.5 V pulses, a read; G is read at
+* +0.5 V with S low
+.param ta = tread
+.param tb = {ta + pulses * period}
+.param tc = {tb + tread}
+.param td = {tc + pulses * period}
+.param te = {td + tread}
+
+VDD vdd 0 {vdd}
+VCMREF vcm 0 {vcm}
+VN n 0 {vcm}
+IB vdd ib {ibias}
+VREAD p1 n pwl(0 0.5 {ta} 0.5 {ta+edge} 0 {tb} 0 {tb+edge} 0.5 {tc} 0.5 {tc+edge} 0 {td} 0 {td+edge} 0.5 {te} 0.5)
+VINC p2 p1 pulse(0 -0.5 {ta} {edge} {edge} {width} {period} {pulses})
+VDEC p3 p2 pulse(0 0.5 {tc} {edge} {edge} {width} {period} {pulses})
+VP p p3 0
+VS s 0 pulse(0 {vdd} {ta} {edge} {edge} {width} {period} {pulses})
+VS2 s2 s pulse(0 {vdd} {tc} {edge} {edge} {width} {period} {pulses})
+XDUT p n s2 vcm vdd 0 ib memcell
+.ic v(xdut.hold) = {vmid}
+
+.csparam ta = {ta}
+.csparam tc = {tc}
+.csparam te = {te}
+.tran 0.1u {te} 0 2u
+
+.control
+run
+let ip = -i(VP)
+let early = 1e-6
+let t1 = ta - early
+meas tran g0 find ip at=$&t1
+let t1 = tc - early
+meas tran g1 find ip at=$&t1
+let t1 = te - early
+meas tran g2 find ip at=$&t1
+let wrong = (g1 le g0) + (g2 ge g1)
+let up_pct = 100 * (g1 - g0) / g0
+let down_pct = 100 * (g1 - g2) / g0
+echo "wrong_way = $&wrong"
+echo "up_pct = $&up_pct"
+echo "down_pct = $&down_pct"
+.endc
+.end

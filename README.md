@@ -11,8 +11,21 @@ The cells and libraries of the project are listed below.
 | lawn_synapse.tech | laygo2 technology for SG13G2 and a writer to klayout.db | built |
 | lawn_synapse.primitives | hv MOS rows with end dummies, ptap and ntap guard rings, transmission gate, cap_cmim unit array | built |
 | holdcore | hold switch and 2 pF cap_cmim hold capacitor | layout clean in DRC and LVS |
-| memcell | the VDCCTA memristor cell | not built |
+| memcell | the VDCCTA memristor cell | schematic, measured by every bench at every corner; no layout |
 | cab2x2, colreadout | 2x2 CAB and column read-out (stretch) | not built |
+
+The memcell ports are listed below. VCM is a fixed 1.65 V at every corner, and every bench drives it so.
+
+| port | function |
+|---|---|
+| P | memristor terminal, row side |
+| N | memristor terminal, column side, held at VCM by the read-out |
+| S | write enable, 3.3 V logic, high writes |
+| VCM | 1.65 V reference for the state clamps |
+| IBIAS | 1 uA into the pin; every bias current of the cell is mirrored from it |
+| VDD, VSS | 3.3 V and ground |
+
+G is the current that the source on P delivers into the cell divided by V(P) - V(N), read at +0.5 V with S low. A positive voltage from P to N lowers G, and a negative one raises it.
 
 The holdcore ports are listed below. The switch is a T-switch whose middle node follows the state in hold, so the NMOS-only inner switch sees no voltage across it.
 
@@ -55,11 +68,12 @@ Further targets are listed below.
 |---|---|
 | make layout | every GDS from source |
 | make netlists | rewrites netlists/*.spice from the generators |
-| make sizes | rewrites design/sizes.json from lawn_synapse/sizing.py |
+| make sizes | prints the hand analysis at every corner and rewrites design/sizes.json, design/bench_params.spice and the netlists |
+| make devices | rewrites design/devices.json, the hv MOS sweeps that the hand analysis reads |
 
 ## 4. Files
 
-Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py. The netlists in netlists/ are written by lawn_synapse/netlist.py from the same sizes as the layout generators, and a test fails when a committed netlist or size file differs from its generator. GDS and every other output go under build/, which is never committed.
+Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py together with the bench parameters in design/bench_params.spice. The netlists in netlists/ are written by lawn_synapse/netlist.py from the same sizes as the layout generators, and a test fails when a committed netlist or size file differs from its generator. GDS and every other output go under build/, which is never committed.
 
 | folder | contents |
 |---|---|
@@ -68,9 +82,9 @@ Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py. The
 | lawn_synapse/cells | one generator for each cell, and the primitive test cells |
 | design | sizes.json |
 | netlists | SPICE netlists, one for each cell |
-| benches | ngspice decks |
+| benches | ngspice decks and their post scripts |
 | signoff | configurations, the locked limits and the list of open items |
-| doc | design review table |
+| doc | design review table, hold leakage study, schematic results |
 | tests | pytest files, with own inputs in tests/cases |
 
 ## 5. Open items
