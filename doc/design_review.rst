@@ -22,7 +22,7 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - The supply current was measured only in mid-window, while a control PMOS whose gate falls to a 0.4 V Z floor alone draws 45.7 uA at tt and 83.9 uA at ff_cold.
      - high
      - The supply row is measured by the window bench at each window end, with 0 V and 1 V of each polarity across the cell, counting VDD, VCM and bias sources. The circuit clamps the state range.
-     - Not covered yet. The window bench and row supply come with the memcell schematic (issue 3).
+     - The window bench (benches/window.sp) prints idd_ua at each end with 0 V and 1 V of each polarity, counting VDD, VCM and IBIAS, whose bench source draws from VDD. The Z clamps XCL and XCH hold the state inside about 1.0 V to 2.1 V. ``python -m lawn_synapse.sizing`` prints 13 to 18 uA at the high end, and the schematic run gives at most 17.4 uA (fs_cold), in doc/schematic_results.md.
    * - DR-2
      - On a fresh clone build/osdi is empty, so every row whose deck loads the model fails, and ``make`` followed by ``make test`` ran the memcell sign-off twice.
      - high
@@ -32,22 +32,22 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - A 20 mV offset gives a zero-crossing share of 2.4 to 2.7 %, because at 1 kHz the zero crossings fall at the state extremes and the share is about 1.3 x Vos / 1 V.
      - high
      - A budget of 10 mV total systematic offset at every corner. Sizing prints the predicted share with G(extreme)/G(mid) and compression, the transconductor is linear to 1 V at ss_hot, and the hyst bench starts from a set state.
-     - Not covered yet. The sizing test against a hand calculation and the hyst bench come with issue 3.
+     - sizing prints the zero-crossing share at 10 mV with G(extreme)/G(mid) and the compression of the peak current at 1 V; tests/test_sizing.py checks the figures it is built from. The hyst bench starts every frequency from the nominal mid-window state (design/bench_params.spice). Open: the transconductor is not linear to 1 V. Its peak current at 1 V is 0.48 to 0.61 of the linear value by hand, so 10 mV of offset would give 2.5 to 3.7 %. The schematic figure is 0.17 % because the systematic offset is near zero by symmetry, not because the budget holds.
    * - DR-4
      - The pair mismatch budget added to 2.2 to 2.4 %. A true 1.98 % fails on 43 % of 40-sample seed sets, because a 40-sample sigma spreads by about 11 %.
      - high
      - The pair is designed for 1.6 %, with per-cell sigma(Vos) of at most 4.5 mV and current-path matching of at most 0.6 %, from the kit's mismatch coefficients.
-     - Not covered yet. The sizing test and mc_pair at tt, ss_hot and ff_cold come with issue 3.
+     - sizing prints the pair sigma from the kit's coefficients (0.9 to 1.4 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. Open: the schematic misses the 2 % limit at ss_hot (see doc/schematic_results.md); the mirrors that return the transconductor's currents dominate.
    * - DR-5
      - Nothing fixed the sign of G. Swapped O+ and O- give -G and every ratio row still passes.
      - high
      - G is the current the P source delivers into the cell over V(P) - V(N), the binding row gmin requires at least 0.01 uS, and the pulse bench fails its measure if the first train moves G the wrong way.
-     - Row gmin is in the locked limits file. The window and pulse benches come with issue 3.
+     - Row gmin (window bench) reads G from the P source's current. benches/pulse_post.py fails its measure when a train moves G the wrong way over its first five pulses. tests/test_benches.py runs the benches on an ideal cell and on the same cell with its sense swapped, which the pulse and write_mc benches refuse.
    * - DR-6
      - An off hv PMOS in the hold switch, gate and well at 3.6 V, leaks 7.1 pA into a 0.3 V state at ff and 85 C, over the whole 4 pA budget.
      - high
      - The inner hold switch is NMOS-only within its pass range, and the middle node of the T-switch follows the state in hold. The state window stays inside what switch and follower can pass.
-     - holdcore is built this way (netlists/holdcore.spice, device XS2) and is clean in DRC and LVS in ``signoff run signoff/memcell.toml``. The leakage study over the whole window at 85 C comes with issue 3.
+     - holdcore is built this way (netlists/holdcore.spice, device XS2) and is clean in DRC and LVS in ``signoff run signoff/memcell.toml``. doc/holdcore_leakage.md: on the extracted holdcore at 85 C the NMOS-only switch leaks at most 0.07 pA at every corner from 0.2 V to 2.4 V, while a PMOS switch of the same size leaks 4.1 pA at ff. The high Z clamp was moved down so that the state's high end stays inside what the inner switch passes by hand.
    * - DR-7
      - The mismatch row ran at the typical corner only.
      - medium
@@ -57,29 +57,55 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - The shorted-plate faults could not be caught. With the short in both views LVS passes, and with the hold node pinned the drift is 0/0, which voids the run.
      - high
      - Two patches, one shorting the plates in schematic and layout for retention and one in the layout only for LVS. The retention post script prints 100 % where the same run's Gmax/Gmin is below 4. Benches read G from terminal currents, and inner nets that a bench sets are labelled in the top cell.
-     - Not covered yet. The retention post script comes with issue 3, and the fault patches with the memcell layout (order of work, step 3).
+     - benches/retention_post.py prints 100 % with the window ratio beside it where Gmax/Gmin is below 4; tests/test_post.py covers the collapsed and the pinned window. The hold node is the net ``hold`` of memcell, which the benches set with .ic. The fault patches come with the memcell layout (order of work, step 3).
    * - DR-9
      - A W-only change of one pair device shifts both cells of the pair alike and cancels in dG, so a mis-sized device could not fail mismatch.
      - medium
      - The patch halves both W and L of one input device, a quarter of the area at the same W/L, and sizing prints the predicted sigma with the patch.
-     - Not covered yet. The sizing test comes with issue 3 and the fault with the memcell layout (order of work, step 3).
+     - sizing prints the pair sigma with one input device at W/2 and L/2: 1.05 to 1.51 % by hand, not above 2 %. Open: in this transconductor the input pair adds little to dG (the degeneration and the current mirrors set it), so the fault as written is not expected to fail the mismatch row. The fault patch comes with the memcell layout.
    * - DR-10
      - Writing one cell of a column leaves the other cell with S high and 0 V, integrating its offset, so half-selected cells drift by 2 to 6 %.
      - high
      - A whole column is written at once, each row driven with its own cell's polarity. Disturb is measured on the unselected column with S low.
-     - Not covered yet. The array bench comes with issue 3.
+     - benches/array.sp writes a whole column at once, each row with its own cell's polarity, and reports disturb on the unselected column with S low. The schematic figure is at most 0.009 % (fs_cold) and no cell is wrong at any corner.
    * - DR-11
      - A full memcell run took about 68 minutes on 2 cores at 2.5 ms a time point with 1 us hold steps.
      - medium
      - Budgets in time points for each bench, hold steps of at least 10 us with breakpoints at the S edges, and the extracted cell's cost per time point recorded when its layout first exists.
-     - Not covered yet. The benches come with issue 3 and the cost per time point with the memcell layout.
+     - Each bench has a budget in time points: the pulse bench takes about 35,000 for 400 pulses, and the retention bench holds with 10 us steps (about 4,000 points for 3 states and 3 cells). A full ``signoff run signoff/memcell.toml`` on the schematic took 85 s on 8 cores. The cost per time point of the extracted cell comes with the memcell layout.
    * - DR-12
      - A rhigh X resistor for unity Z gain needs 125 to 250 Mohm, 92k to 184k squares, 11 to 23 times the cell.
      - medium
      - The option is removed. A dividing Z mirror with about 2 uA in the X branch at 1 V and two divider stages is used.
-     - Not covered yet. lawn_synapse/sizing.py prints the Z path from issue 3.
+     - lawn_synapse/sizing.py prints the squares of rhigh that the same time constant would need (184,000) beside the write path that is used, a separate low-gm stage with a 2 nA tail.
    * - DR-13
      - spec/values.csv is rewritten by every ``signoff sim``, so the datasheet could show a schematic run.
      - low
      - The datasheet is made from the full run's report.json and names that run.
      - Not covered yet. The datasheet generator and its test come with the datasheet (order of work, step 4).
+
+2. Second review of the plan
+============================
+
+A second review read the plan and the specification and raised the three cases below. Each was run on the memcell schematic at one corner or more, as the table states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - case
+     - state
+     - covered by
+   * - SR-1
+     - Raising S dumps the charge of a floating Z node into the state. At the high end a read at +0.5 V lets Z run to the far clamp, and the step at the next write can exceed a pulse step.
+     - Fixed. In hold, holdcore's S4 ties Z to the follower F. The pulse bench lowers S after every pulse and reads at +0.5 V with S low.
+     - Stretch row s_rise_dump (benches/sedge.sp): after 1 ms of hold at each end, raising S for 1 us with 0 V across moves G by at most 0.13 % of the window on the schematic, against 0.54 % and 0.63 % at ff_cold with S4 taken out of a copy of the netlist. The row is stretch until the memcell layout exists, since a binding row fails without one. Open: with S high for 10 us and 0 V across, the Z clamp at a window end moves the state by about 1 mV per us, since the clamp carries the write current at that voltage.
+   * - SR-2
+     - Mismatch in the nanoampere write path can make a pulse train move G the wrong way, and the mismatch bench does not write.
+     - Covered by a bench; not yet budgeted by hand.
+     - Stretch row write_direction (benches/write_mc.sp): five -0.5 V pulses and five +0.5 V pulses from mid-window for each of 40 mismatch samples at tt, ss_hot and ff_cold. No train moved G the wrong way. Open: sizing does not print the write path's input-referred offset yet.
+   * - SR-3
+     - VCM is both mid-rail and 1.65 V, which differ at four corners.
+     - Fixed. VCM is a fixed 1.65 V at every corner, as the README states; every bench drives it so, and the state clamps are referred to it.
+     - The parameter vcm of every deck in benches/, and lawn_synapse/sizing.py (VCM).
