@@ -137,6 +137,10 @@ def analyse(sizes, corner, pair_patch=False):
     i_follower = i_bias_p * ratio(d, "XFT", "XB2")
     found.update(i0=i0, i_write=i_write, i_follower=i_follower)
 
+    # gate area of the memcell's own devices and the MIM that lies over them
+    found["gate_area"] = sum(device["w"] * device["l"] for device in d.values())
+    found["mim_area"] = hold["cap"]["rows"] * hold["cap"]["columns"] * hold["cap"]["unit"] ** 2
+
     # integration onto the hold capacitor; the write pair saturates, so the
     # state moves at i_write / C for any write voltage past a few n UT
     c_hold = hold_capacitance(hold, corner)

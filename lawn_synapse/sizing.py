@@ -101,6 +101,8 @@ def load(path=SIZES):
 # ----------------------------------------------------------------------------
 
 ROWS = (
+    ("gate_area", "gate area of the memcell devices", 1, "um2"),
+    ("mim_area", "MIM area of the hold capacitor", 1, "um2"),
     ("i0", "tail current I0", 1e6, "uA"),
     ("i_write", "write current into Z", 1e9, "nA"),
     ("c_hold", "hold capacitance", 1e12, "pF"),
@@ -131,6 +133,7 @@ ROWS = (
 
 # design checks on the predictions: figure, bound, and the sense of the bound
 CHECKS = (
+    ("gate_area", 2000.0, "max", "gate area at most half of the 4000 um2 cell"),
     ("window_ratio", 4.0, "min", "Gmax/Gmin at least 4"),
     ("g_low", 0.01e-6, "min", "Gmin at least 0.01 uS"),
     ("supply_high", 50e-6, "max", "supply at most 50 uA"),

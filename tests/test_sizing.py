@@ -167,3 +167,9 @@ def test_committed_devices_match_a_fresh_sweep(devices):
     for kind in ("nmos", "pmos"):
         assert fresh[kind]["vth"] == pytest.approx(devices["tt"][kind]["vth"], abs=1e-3)
         assert fresh[kind]["n"] == pytest.approx(devices["tt"][kind]["n"], rel=1e-3)
+
+
+def test_areas(typical):
+    assert typical["mim_area"] == pytest.approx(4 * 18.4 ** 2)
+    hand = sum(w * l for _, w, l in sizing.MEMCELL.values())
+    assert typical["gate_area"] == pytest.approx(hand)
