@@ -37,7 +37,7 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - The pair mismatch budget added to 2.2 to 2.4 %. A true 1.98 % fails on 43 % of 40-sample seed sets, because a 40-sample sigma spreads by about 11 %.
      - high
      - The pair is designed for 1.6 %, with per-cell sigma(Vos) of at most 4.5 mV and current-path matching of at most 0.6 %, from the kit's mismatch coefficients.
-     - sizing prints the pair sigma from the kit's coefficients (0.9 to 1.4 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. Open: the schematic misses the 2 % limit at ss_hot (see doc/schematic_results.md); the mirrors that return the transconductor's currents dominate.
+     - sizing prints the pair sigma from the kit's coefficients (1.1 to 1.7 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. The first sizing gave 2.37 % at ss_hot on the schematic; the revision widened the input pair, the output mirrors and the gate-drive chain, and gives 1.60, 1.92 and 1.37 % (doc/schematic_results.md). Open: ss_hot is above the 1.6 % design target, and the gate area rose from 1,900 to 2,500 um2.
    * - DR-5
      - Nothing fixed the sign of G. Swapped O+ and O- give -G and every ratio row still passes.
      - high

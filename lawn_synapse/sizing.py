@@ -25,30 +25,30 @@ MEMCELL = {
     "XB2": ("p", 2.0, 2.0),
 
     # transconductor: input pair, tails, split triode degeneration
-    "XM1": ("n", 12.0, 3.0),
-    "XM2": ("n", 12.0, 3.0),
+    "XM1": ("n", 36.0, 3.0),
+    "XM2": ("n", 36.0, 3.0),
     "XT1": ("n", 7.5, 32.0),
     "XT2": ("n", 7.5, 32.0),
     "XRA": ("n", 2.0, 40.0),
     "XRB": ("n", 2.0, 40.0),
 
     # degeneration gate drive, set by the state through XCTL
-    "XLS": ("p", 2.0, 20.0),
-    "XLC": ("p", 4.0, 16.0),
-    "XLD": ("p", 4.0, 16.0),
+    "XLS": ("p", 4.0, 40.0),
+    "XLC": ("p", 4.0, 32.0),
+    "XLD": ("p", 4.0, 32.0),
     "XCTL": ("n", 1.4, 80.0),
 
     # loads and output mirrors back to P and N
-    "XD1": ("p", 3.6, 20.0),
-    "XD2": ("p", 3.6, 20.0),
-    "XPP": ("p", 3.6, 20.0),
-    "XPA": ("p", 3.6, 20.0),
-    "XPN": ("p", 1.8, 10.0),
-    "XPB": ("p", 1.8, 10.0),
-    "XNA": ("n", 1.7, 57.0),
-    "XNP": ("n", 1.7, 57.0),
-    "XNB": ("n", 1.7, 57.0),
-    "XNN": ("n", 1.7, 57.0),
+    "XD1": ("p", 4.9, 18.0),
+    "XD2": ("p", 4.9, 18.0),
+    "XPP": ("p", 4.9, 18.0),
+    "XPA": ("p", 4.9, 18.0),
+    "XPN": ("p", 2.45, 9.0),
+    "XPB": ("p", 2.45, 9.0),
+    "XNA": ("n", 4.0, 43.0),
+    "XNP": ("n", 4.0, 43.0),
+    "XNB": ("n", 2.0, 43.0),
+    "XNN": ("n", 2.0, 43.0),
 
     # write stage into Z, a few nA, and the Z clamps
     "XWT": ("p", 0.4, 10.0),

@@ -58,8 +58,10 @@ def test_pair_offset_from_the_kit_coefficient(devices):
     corner = analysis.Corner("tt", devices)
     plain = analysis.analyse(table, corner)
     patched = analysis.analyse(table, corner, pair_patch=True)
-    assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 36), rel=1e-9)
-    assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 36 + 4 / 36), rel=1e-9)
+    # input devices of 36 um by 3 um: 108 um2, a quarter of it when patched
+    assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 108), rel=1e-9)
+    assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 108 + 4 / 108), rel=1e-9)
+    assert plain["offset_sigma"] == pytest.approx(0.953e-3, rel=1e-3)
     assert patched["pair_sigma"] > plain["pair_sigma"]
 
 
