@@ -22,7 +22,7 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - The supply current was measured only in mid-window, while a control PMOS whose gate falls to a 0.4 V Z floor alone draws 45.7 uA at tt and 83.9 uA at ff_cold.
      - high
      - The supply row is measured by the window bench at each window end, with 0 V and 1 V of each polarity across the cell, counting VDD, VCM and bias sources. The circuit clamps the state range.
-     - The window bench (benches/window.sp) prints idd_ua at each end with 0 V and 1 V of each polarity, counting VDD, VCM and IBIAS, whose bench source draws from VDD. The Z clamps XCL and XCH hold the state inside about 1.0 V to 2.1 V. ``python -m lawn_synapse.sizing`` prints 13 to 18 uA at the high end, and the schematic run gives at most 17.4 uA (fs_cold), in doc/schematic_results.md.
+     - The window bench (benches/window.sp) prints idd_ua at each end with 0 V and 1 V of each polarity, counting VDD, VCM and IBIAS, whose bench source draws from VDD. The Z clamps XCL and XCH hold the state inside about 1.0 V to 2.1 V. ``python -m lawn_synapse.sizing`` prints 13 to 18 uA at the high end, and the schematic run gives at most 16.3 uA (fs_cold), in doc/schematic_results.md.
    * - DR-2
      - On a fresh clone build/osdi is empty, so every row whose deck loads the model fails, and ``make`` followed by ``make test`` ran the memcell sign-off twice.
      - high
@@ -32,12 +32,12 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - A 20 mV offset gives a zero-crossing share of 2.4 to 2.7 %, because at 1 kHz the zero crossings fall at the state extremes and the share is about 1.3 x Vos / 1 V.
      - high
      - A budget of 10 mV total systematic offset at every corner. Sizing prints the predicted share with G(extreme)/G(mid) and compression, the transconductor is linear to 1 V at ss_hot, and the hyst bench starts from a set state.
-     - sizing prints the zero-crossing share at 10 mV with G(extreme)/G(mid) and the compression of the peak current at 1 V; tests/test_sizing.py checks the figures it is built from. The hyst bench starts every frequency from the nominal mid-window state (design/bench_params.spice). Open: the transconductor is not linear to 1 V. Its peak current at 1 V is 0.48 to 0.61 of the linear value by hand, so 10 mV of offset would give 2.5 to 3.7 %. The schematic figure is 0.17 % because the systematic offset is near zero by symmetry, not because the budget holds.
+     - sizing prints the zero-crossing share at 10 mV with G(extreme)/G(mid) and the compression of the peak current at 1 V; tests/test_sizing.py checks the figures it is built from. The hyst bench starts every frequency from the nominal mid-window state (design/bench_params.spice). Open: the transconductor is not linear to 1 V. Its peak current at 1 V is 0.38 to 0.55 of the linear value by hand, so 10 mV of offset would give 3.1 to 5.0 %. The schematic figure is at most 0.11 % because the systematic offset is near zero by symmetry, not because the budget holds.
    * - DR-4
      - The pair mismatch budget added to 2.2 to 2.4 %. A true 1.98 % fails on 43 % of 40-sample seed sets, because a 40-sample sigma spreads by about 11 %.
      - high
      - The pair is designed for 1.6 %, with per-cell sigma(Vos) of at most 4.5 mV and current-path matching of at most 0.6 %, from the kit's mismatch coefficients.
-     - sizing prints the pair sigma from the kit's coefficients (1.1 to 1.7 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. The first sizing gave 2.37 % at ss_hot on the schematic; the revision widened the input pair, the output mirrors and the gate-drive chain, and gives 1.60, 1.92 and 1.37 % (doc/schematic_results.md). Open: ss_hot is above the 1.6 % design target, and the gate area rose from 1,900 to 2,500 um2.
+     - sizing prints the pair sigma from the kit's coefficients (0.8 to 1.7 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. The first sizing gave 2.37 % at ss_hot on the schematic; the revision widened the input pair, the output mirrors and the gate-drive chain, and gives 1.60, 1.92 and 1.37 % (doc/schematic_results.md). Open: ss_hot is above the 1.6 % design target, and the gate area rose from 1,900 to 2,500 um2.
    * - DR-5
      - Nothing fixed the sign of G. Swapped O+ and O- give -G and every ratio row still passes.
      - high
@@ -62,17 +62,17 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - A W-only change of one pair device shifts both cells of the pair alike and cancels in dG, so a mis-sized device could not fail mismatch.
      - medium
      - The patch halves both W and L of one input device, a quarter of the area at the same W/L, and sizing prints the predicted sigma with the patch.
-     - sizing prints the pair sigma with one input device at W/2 and L/2: 1.05 to 1.51 % by hand, not above 2 %. Open: in this transconductor the input pair adds little to dG (the degeneration and the current mirrors set it), so the fault as written is not expected to fail the mismatch row. The fault patch comes with the memcell layout.
+     - sizing prints the pair sigma with one input device at W/2 and L/2: 0.86 to 1.76 % by hand, not above 2 %. Open: in this transconductor the input pair adds little to dG (the degeneration and the current mirrors set it), so the fault as written is not expected to fail the mismatch row. The fault patch comes with the memcell layout.
    * - DR-10
      - Writing one cell of a column leaves the other cell with S high and 0 V, integrating its offset, so half-selected cells drift by 2 to 6 %.
      - high
      - A whole column is written at once, each row driven with its own cell's polarity. Disturb is measured on the unselected column with S low.
-     - benches/array.sp writes a whole column at once, each row with its own cell's polarity, and reports disturb on the unselected column with S low. The schematic figure is at most 0.009 % (fs_cold) and no cell is wrong at any corner.
+     - benches/array.sp writes a whole column at once, each row with its own cell's polarity, and reports disturb on the unselected column with S low. The schematic figure is at most 0.003 % (ff_cold) and no cell is wrong at any corner.
    * - DR-11
      - A full memcell run took about 68 minutes on 2 cores at 2.5 ms a time point with 1 us hold steps.
      - medium
      - Budgets in time points for each bench, hold steps of at least 10 us with breakpoints at the S edges, and the extracted cell's cost per time point recorded when its layout first exists.
-     - Each bench has a budget in time points: the pulse bench takes about 35,000 for 400 pulses, and the retention bench holds with 10 us steps (about 4,000 points for 3 states and 3 cells). A full ``signoff run signoff/memcell.toml`` on the schematic took 85 s on 8 cores. The cost per time point of the extracted cell comes with the memcell layout.
+     - Each bench has a budget in time points: the pulse bench takes about 35,000 for 400 pulses, and the retention bench holds with 10 us steps (about 4,000 points for 3 states and 3 cells). A full ``signoff run signoff/memcell.toml`` on the schematic took 73 s on 8 cores, and the whole of ``bash .ci/run`` 285 s with two cores. The cost per time point of the extracted cell comes with the memcell layout.
    * - DR-12
      - A rhigh X resistor for unity Z gain needs 125 to 250 Mohm, 92k to 184k squares, 11 to 23 times the cell.
      - medium
@@ -100,7 +100,7 @@ A second review read the plan and the specification and raised the three cases b
    * - SR-1
      - Raising S dumps the charge of a floating Z node into the state. At the high end a read at +0.5 V lets Z run to the far clamp, and the step at the next write can exceed a pulse step.
      - Fixed. In hold, holdcore's S4 ties Z to the follower F. The pulse bench lowers S after every pulse and reads at +0.5 V with S low.
-     - Stretch row s_rise_dump (benches/sedge.sp): after 1 ms of hold at each end, raising S for 1 us with 0 V across moves G by at most 0.13 % of the window on the schematic, against 0.54 % and 0.63 % at ff_cold with S4 taken out of a copy of the netlist. The row is stretch until the memcell layout exists, since a binding row fails without one. Open: with S high for 10 us and 0 V across, the Z clamp at a window end moves the state by about 1 mV per us, since the clamp carries the write current at that voltage.
+     - Stretch row s_rise_dump (benches/sedge.sp): after 1 ms of hold at each end, raising S for 1 us with 0 V across moves G by at most 0.08 % of the window on the schematic, against 0.54 % and 0.63 % at ff_cold with S4 taken out of a copy of the netlist. The row is stretch until the memcell layout exists, since a binding row fails without one. Open: with S high for 10 us and 0 V across, the Z clamp at a window end moves the state by about 1 mV per us, since the clamp carries the write current at that voltage.
    * - SR-2
      - Mismatch in the nanoampere write path can make a pulse train move G the wrong way, and the mismatch bench does not write.
      - Covered by a bench; not yet budgeted by hand.
