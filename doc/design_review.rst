@@ -100,7 +100,7 @@ A second review read the plan and the specification and raised the three cases b
    * - SR-1
      - Raising S dumps the charge of a floating Z node into the state. At the high end a read at +0.5 V lets Z run to the far clamp, and the step at the next write can exceed a pulse step.
      - Fixed. In hold, holdcore's S4 ties Z to the follower F. The pulse bench lowers S after every pulse and reads at +0.5 V with S low.
-     - Stretch row s_rise_dump (benches/sedge.sp): after 1 ms of hold at each end, raising S for 1 us with 0 V across moves G by at most 0.08 % of the window on the schematic, against 0.54 % and 0.63 % at ff_cold with S4 taken out of a copy of the netlist. The row is stretch until the memcell layout exists, since a binding row fails without one. Open: with S high for 10 us and 0 V across, the Z clamp at a window end moves the state by about 1 mV per us, since the clamp carries the write current at that voltage.
+     - Stretch row s_rise_dump (benches/sedge.sp): after 1 ms of hold at each end, raising S for 1 us with 0 V across moves G by at most 0.08 % of the window on the schematic, against 0.23 % at the high end and 0.63 % at the low end at ff_cold with the two S4 devices deleted from a copy of the run's netlist. The row is stretch until the memcell layout exists, since a binding row fails without one. Open: with S high for 10 us and 0 V across, the Z clamp at a window end moves the state by about 1 mV per us, since the clamp carries the write current at that voltage.
    * - SR-2
      - Mismatch in the nanoampere write path can make a pulse train move G the wrong way, and the mismatch bench does not write.
      - Covered by a bench; not yet budgeted by hand.
