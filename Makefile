@@ -14,7 +14,7 @@ SOURCES  := $(shell find lawn_synapse -name '*.py') design/sizes.json
 CONFIGS  := primitives memcell
 VERDICTS := $(CONFIGS:%=build/verdict/%.txt)
 
-.PHONY: all test layout netlists sizes devices signoff pytest pending
+.PHONY: all test layout netlists sizes devices results signoff pytest pending
 
 # ----------------------------------------------------------------------------
 # main targets
@@ -40,6 +40,9 @@ sizes:
 
 devices:
 	$(PYTHON) -m lawn_synapse.characterise
+
+results: build/verdict/memcell.txt
+	$(PYTHON) -m lawn_synapse.results
 
 netlists:
 	$(PYTHON) -m lawn_synapse.netlist

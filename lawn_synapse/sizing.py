@@ -9,7 +9,7 @@ from pathlib import Path
 
 SIZES = Path(__file__).resolve().parent.parent / "design" / "sizes.json"
 
-# holdcore, provisional until the memcell sizing: lengths in um
+# holdcore: lengths in um
 HOLDCORE = {
     "inner_switch": {"w": 0.5, "l": 0.45},
     "tgate": {"wn": 0.8, "wp": 0.8, "l": 0.45},

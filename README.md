@@ -70,6 +70,7 @@ Further targets are listed below.
 | make netlists | rewrites netlists/*.spice from the generators |
 | make sizes | prints the hand analysis at every corner and rewrites design/sizes.json, design/bench_params.spice and the netlists |
 | make devices | rewrites design/devices.json, the hv MOS sweeps that the hand analysis reads |
+| make results | rewrites doc/schematic_results.md from the memcell sign-off run |
 
 ## 4. Files
 
