@@ -2,7 +2,6 @@
 # analysis.py  hand analysis of the memcell at one corner
 # ----------------------------------------------------------------------------
 
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,13 +39,8 @@ class AnalysisError(ValueError):
 
 
 def load_devices(path=DEVICES):
-    path = Path(path)
-    if not path.is_file():
-        raise AnalysisError(f"{path} does not exist; run python -m lawn_synapse.characterise")
-    try:
-        return json.loads(path.read_text())
-    except ValueError as error:
-        raise AnalysisError(f"{path} is not JSON: {error}") from None
+    from .sizing import read_json
+    return read_json(path, "lawn_synapse.characterise", AnalysisError, AnalysisError)
 
 
 @dataclass

@@ -86,14 +86,19 @@ def sizes():
             "memcell": {"ibias_ua": IBIAS_UA, "vcm": VCM, "devices": devices}}
 
 
-def load(path=SIZES):
+def read_json(path, generator, missing=FileNotFoundError, garbled=ValueError):
+    """A committed JSON file, or an error that names the command that writes it."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path} does not exist; run python -m lawn_synapse.sizing")
+        raise missing(f"{path} does not exist; run python -m {generator}")
     try:
         return json.loads(path.read_text())
     except ValueError as error:
-        raise ValueError(f"{path} is not JSON: {error}") from None
+        raise garbled(f"{path} is not JSON: {error}") from None
+
+
+def load(path=SIZES):
+    return read_json(path, "lawn_synapse.sizing")
 
 
 # ----------------------------------------------------------------------------
