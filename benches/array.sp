@@ -1,7 +1,6 @@
 * array.sp  2x2 array: checkerboard and its inverse, a whole column at a time
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
 .param tprog = 2m
 .param tread = 20u
 .param edge = 10n

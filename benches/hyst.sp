@@ -1,7 +1,6 @@
 * hyst.sp  pinched hysteresis at 1, 1.5, 5 and 10 kHz from mid-window
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
 .param freq = 1k
 
 VDD vdd 0 {vdd}

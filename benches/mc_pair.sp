@@ -1,8 +1,6 @@
 * mc_pair.sp  G mismatch of two cells held at the nominal mid-window state
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
-
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}

@@ -1,7 +1,6 @@
 * pulse.sp  0.5 V, 10 us pulses at a 20 us period, incremental then decremental
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
 .param tprog = 2m
 .param tread = 50u
 .param pulses = 200

@@ -1,7 +1,6 @@
 * retention.sp  drift of G over 10 ms in hold, three states, three voltages
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
 .param tprog = 2m
 .param thold = 10m
 .param tread = 20u

@@ -1,7 +1,6 @@
 * sedge.sp  G change when S rises with 0 V across, after a long hold at each end
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
 .param tprog = 2m
 .param thold = 1m
 .param tpulse = 1u

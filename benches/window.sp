@@ -1,7 +1,6 @@
 * window.sp  conductance window and supply current at its ends
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
 .param tprog = 2m
 .param tmore = 1m
 .param tread = 50u

@@ -1,7 +1,6 @@
 * write_mc.sp  sense of short pulse trains from mid-window, one mismatch sample
 * ----------------------------------------------------------------------------
 
-.param vcm = 1.65
 .param period = 20u
 .param width = 10u
 .param pulses = 5

@@ -32,12 +32,12 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - A 20 mV offset gives a zero-crossing share of 2.4 to 2.7 %, because at 1 kHz the zero crossings fall at the state extremes and the share is about 1.3 x Vos / 1 V.
      - high
      - A budget of 10 mV total systematic offset at every corner. Sizing prints the predicted share with G(extreme)/G(mid) and compression, the transconductor is linear to 1 V at ss_hot, and the hyst bench starts from a set state.
-     - sizing prints the zero-crossing share at 10 mV with G(extreme)/G(mid) and the compression of the peak current at 1 V; tests/test_sizing.py checks the figures it is built from. The hyst bench starts every frequency from the nominal mid-window state (design/bench_params.spice). Open: the transconductor is not linear to 1 V. Its peak current at 1 V is 0.38 to 0.55 of the linear value by hand, so 10 mV of offset would give 3.1 to 5.0 %. The schematic figure is at most 0.11 % because the systematic offset is near zero by symmetry, not because the budget holds.
+     - sizing prints the zero-crossing share at 10 mV with G(extreme)/G(mid) and the compression of the peak current at 1 V; tests/test_sizing.py checks the figures it is built from. The hyst bench starts every frequency from the nominal mid-window state (design/bench_params.spice). Open: the transconductor is not linear to 1 V. Its peak current at 1 V is 0.37 to 0.56 of the linear value by hand, so 10 mV of offset would give 3.1 to 5.1 %. The schematic figure is at most 0.11 % because the systematic offset is near zero by symmetry, not because the budget holds.
    * - DR-4
      - The pair mismatch budget added to 2.2 to 2.4 %. A true 1.98 % fails on 43 % of 40-sample seed sets, because a 40-sample sigma spreads by about 11 %.
      - high
      - The pair is designed for 1.6 %, with per-cell sigma(Vos) of at most 4.5 mV and current-path matching of at most 0.6 %, from the kit's mismatch coefficients.
-     - sizing prints the pair sigma from the kit's coefficients (0.8 to 1.7 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. The first sizing gave 2.37 % at ss_hot on the schematic; the revision widened the input pair, the output mirrors and the gate-drive chain, and gives 1.60, 1.92 and 1.37 % (doc/schematic_results.md). Open: ss_hot is above the 1.6 % design target, and the gate area rose from 1,900 to 2,500 um2.
+     - sizing prints the pair sigma from the kit's coefficients (0.8 to 1.8 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. The first sizing gave 2.37 % at ss_hot on the schematic; the revision widened the input pair, the output mirrors and the gate-drive chain, and gives 1.61, 1.93 and 1.38 % (doc/schematic_results.md). Open: ss_hot is above the 1.6 % design target, and the gate area rose from 1,900 to 2,500 um2.
    * - DR-5
      - Nothing fixed the sign of G. Swapped O+ and O- give -G and every ratio row still passes.
      - high
@@ -62,7 +62,7 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - A W-only change of one pair device shifts both cells of the pair alike and cancels in dG, so a mis-sized device could not fail mismatch.
      - medium
      - The patch halves both W and L of one input device, a quarter of the area at the same W/L, and sizing prints the predicted sigma with the patch.
-     - sizing prints the pair sigma with one input device at W/2 and L/2: 0.86 to 1.76 % by hand, not above 2 %. Open: in this transconductor the input pair adds little to dG (the degeneration and the current mirrors set it), so the fault as written is not expected to fail the mismatch row. The fault patch comes with the memcell layout.
+     - sizing prints the pair sigma with one input device at W/2 and L/2: 0.87 to 1.81 % by hand, not above 2 %. Open: in this transconductor the input pair adds little to dG (the degeneration and the current mirrors set it), so the fault as written is not expected to fail the mismatch row. The fault patch comes with the memcell layout.
    * - DR-10
      - Writing one cell of a column leaves the other cell with S high and 0 V, integrating its offset, so half-selected cells drift by 2 to 6 %.
      - high

@@ -149,7 +149,9 @@ def analyse(sizes, corner, pair_patch=False):
 
     # state range: the Z clamps sit one gate voltage either side of VCM
     clamp_n = d["XCL"]
-    low = vcm - n.vgs_at(clamp_n["w"], clamp_n["l"], i_write, vsb=vcm - 0.65)
+    low = vcm - n.vgs_at(clamp_n["w"], clamp_n["l"], i_write)
+    for _ in range(3):
+        low = vcm - n.vgs_at(clamp_n["w"], clamp_n["l"], i_write, vsb=low)
     clamp_p = d["XCH"]
     high = vcm + p.vgs_at(clamp_p["w"], clamp_p["l"], i_write)
     found.update(state_low=low, state_high=high)
@@ -173,8 +175,9 @@ def analyse(sizes, corner, pair_patch=False):
     def gate_drive(state, common):
         i_ctl = n.current_at(ctl["w"], ctl["l"], state)
         i_shift = max(i_ctl * ratio(d, "XLC", "XLD"), 1e-13)
-        source = common - n.vgs_at(pair["w"], pair["l"], i0, vsb=common - 0.9)
-        source = common - n.vgs_at(pair["w"], pair["l"], i0, vsb=source)
+        source = common - n.vgs_at(pair["w"], pair["l"], i0)
+        for _ in range(3):
+            source = common - n.vgs_at(pair["w"], pair["l"], i0, vsb=source)
         return source, source + p.vgs_at(shifter["w"], shifter["l"], i_shift), i_ctl
 
     def bridge(source, gate, across):
@@ -218,17 +221,12 @@ def analyse(sizes, corner, pair_patch=False):
 
     # mismatch of two cells at mid-window, read at +0.5 V
     i_read = g_mid * READ
-    pair = d["XM1"]
     pair_area = pair["w"] * pair["l"]
     patched = pair_area / 4 if pair_patch else pair_area
     vos = AVT["n"] * math.sqrt(1 / pair_area + 1 / patched)
-    paths = [
-        ("tails", mirror_error(corner, d, ["XT1", "XT2"], i0)),
-        ("pmos copies", mirror_error(corner, d, ["XD2", "XPP"], i0)),
-        ("pmos copies", mirror_error(corner, d, ["XD1", "XPA"], i0)),
-        ("nmos mirror", mirror_error(corner, d, ["XNA", "XNP"], i0)),
-    ]
-    per_cell = (vos / READ) ** 2 + sum((i0 * error / i_read) ** 2 for _, error in paths)
+    # tails, the two PMOS copies and the NMOS mirror that return I0 to P
+    paths = [["XT1", "XT2"], ["XD2", "XPP"], ["XD1", "XPA"], ["XNA", "XNP"]]
+    per_cell = (vos / READ) ** 2 + sum((i0 * mirror_error(corner, d, names, i0) / i_read) ** 2 for names in paths)
 
     # the gate drive of the bridge: shifter and bridge thresholds, and the
     # control current through XCTL and the XLD/XLC mirror

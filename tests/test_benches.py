@@ -20,7 +20,7 @@ def run(bench, folder, mock=MOCK):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    header = [lines[0], ".param vdd=3.3 vmid=1.0 tmid=0.3m ibias=1u", f".include {mock}"]
+    header = [lines[0], ".param vdd=3.3 vmid=1.0 tmid=0.3m ibias=1u vcm=1.65", f".include {mock}"]
     (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr[-2000:]

@@ -13,16 +13,16 @@ hand analysis has one.
 
 | row | limit | tt | ss_hot | ff_cold | sf_hot | fs_cold | hand | status |
 |---|---|---|---|---|---|---|---|---|
-| gmax_gmin | at least 4 ratio | 20.75 | 14.86 | 27.8 | 17.58 | 22.63 | 12.8 at ss_hot (Gmax/Gmin) | met |
-| gmin | at least 0.01 uS | 0.1869 | 0.1585 | 0.213 | 0.1271 | 0.263 | 0.181 at sf_hot (G at the low end) | met |
-| zero_cross | at most 2 % | 0.1004 | 0.1012 | 0.111 | 0.09675 | 0.1102 | 4.96 at sf_hot (share at 10 mV offset) | met |
-| retention | at most 2 % | 0.8821 | 0.5195 | 0.8957 | 0.8069 | 0.7794 | 0.0558 at sf_hot (inner switch injection only) | met |
-| mismatch | at most 2 % | 1.601 | 1.916 | 1.369 | not asked | not asked | 1.46 at ss_hot (pair sigma, bias chain left out) | met |
+| gmax_gmin | at least 4 ratio | 20.75 | 14.86 | 27.8 | 17.58 | 22.63 | 14.1 at ss_hot (Gmax/Gmin) | met |
+| gmin | at least 0.01 uS | 0.1869 | 0.1585 | 0.213 | 0.1271 | 0.263 | 0.156 at sf_hot (G at the low end) | met |
+| zero_cross | at most 2 % | 0.1001 | 0.1009 | 0.1105 | 0.0964 | 0.1097 | 5.07 at sf_hot (share at 10 mV offset) | met |
+| retention | at most 2 % | 0.8821 | 0.5195 | 0.8957 | 0.8069 | 0.7794 | 0.055 at sf_hot (inner switch injection only) | met |
+| mismatch | at most 2 % | 1.609 | 1.926 | 1.376 | not asked | not asked | 1.49 at ss_hot (pair sigma, bias chain left out) | met |
 | supply | at most 50 uA | 13.82 | 12.5 | 16.08 | 12.47 | 16.27 | 16.7 at fs_cold (at the high end) | met |
 | area | at most 4000 um2 | not run | not run | not run | not run | not run |  | not measured |
-| lobe_fall | at least 1.1 ratio | 1.442 | 1.426 | 1.421 | 1.418 | 1.464 |  | met |
-| steps_inc | at least 16 pulses | 121 | 119 | 106 | 100 | 121 | 62.7 at sf_hot (0.8 x window over one step) | met |
-| steps_dec | at least 16 pulses | 85 | 84 | 75 | 68 | 87 | 62.7 at sf_hot (0.8 x window over one step) | met |
+| lobe_fall | at least 1.1 ratio | 1.441 | 1.427 | 1.419 | 1.417 | 1.462 |  | met |
+| steps_inc | at least 16 pulses | 121 | 119 | 106 | 100 | 121 | 64 at sf_hot (0.8 x window over one step) | met |
+| steps_dec | at least 16 pulses | 85 | 84 | 75 | 68 | 87 | 64 at sf_hot (0.8 x window over one step) | met |
 | va_track | at most 5 % | not run | not asked | not asked | not asked | not asked |  | not measured |
 | array_wrong | at most 0 cells | 0 | 0 | 0 | 0 | 0 |  | met |
 | array_disturb | at most 2 % | 0.0003769 | 0.0005338 | 0.002642 | 0.0002779 | 0.001718 |  | met |
