@@ -5,16 +5,22 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-SIGNOFF ?= signoff
+VENV        := .venv
+BASE_PYTHON ?= python3
+PYTHON      ?= $(VENV)/bin/python
+SIGNOFF     ?= signoff
 
-CELLS    := pt_nmos_row pt_pmos_row pt_ptap_ring pt_ntap_ring pt_tgate pt_cmim holdcore
+# the project venv is made and kept only when PYTHON is its interpreter
+INSTALLED := $(if $(filter $(abspath $(VENV)/bin/python),$(abspath $(PYTHON))),$(VENV)/installed)
+
+CELLS    := pt_nmos_row pt_pmos_row pt_ptap_ring pt_ntap_ring pt_tgate pt_cmim \
+            pt_nmirror pt_pmirror pt_pair holdcore
 GDS      := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(shell find lawn_synapse -name '*.py') design/sizes.json
 CONFIGS  := primitives memcell
 VERDICTS := $(CONFIGS:%=build/verdict/%.txt)
 
-.PHONY: all test layout netlists sizes devices results signoff pytest pending
+.PHONY: all test layout check-layout check-geometry netlists sizes devices results signoff pytest pending
 
 # ----------------------------------------------------------------------------
 # main targets
@@ -22,29 +28,45 @@ VERDICTS := $(CONFIGS:%=build/verdict/%.txt)
 
 all: signoff
 
-test:
+# Every step runs in its own make. A failed step then leaves the later ones to
+# run, and make -n prints them all without running pytest.
+test: | $(INSTALLED)
 	@status=0; \
-	$(MAKE) --no-print-directory signoff || status=1; \
-	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
+	$(MAKE) --no-print-directory $(VERDICTS) || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-signoff: $(VERDICTS)
+signoff: check-layout $(VERDICTS)
+
+pytest: | $(INSTALLED)
+	$(PYTHON) -m pytest -q
+
+# ----------------------------------------------------------------------------
+# python environment
+# ----------------------------------------------------------------------------
+
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # generated sources, committed
 # ----------------------------------------------------------------------------
 
-sizes:
+sizes: | $(INSTALLED)
 	$(PYTHON) -m lawn_synapse.sizing
+	@$(MAKE) --no-print-directory netlists
 
-devices:
+devices: | $(INSTALLED)
 	$(PYTHON) -m lawn_synapse.characterise
 
-results: build/verdict/memcell.txt
+results: build/verdict/memcell.txt | $(INSTALLED)
 	$(PYTHON) -m lawn_synapse.results
 
-netlists:
+netlists: | $(INSTALLED)
 	$(PYTHON) -m lawn_synapse.netlist
 
 # ----------------------------------------------------------------------------
@@ -53,8 +75,14 @@ netlists:
 
 layout: $(GDS)
 
-$(GDS) &: $(SOURCES)
+$(GDS) &: $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m lawn_synapse.layout --out build/gds
+
+check-layout: layout
+	$(PYTHON) -m lawn_synapse.check_layout $(GDS)
+
+check-geometry: layout
+	LAWN_GDS=build/gds $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_matching.py
 
 # ----------------------------------------------------------------------------
 # sign-off, once for each configuration; the verdict is kept only when it is

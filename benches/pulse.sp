@@ -9,14 +9,18 @@
 .param edge = 100n
 .param lag = 1u
 
-* high end, low end, then the two trains; G is read at +0.5 V with S low
-* in the second half of every period
+* The cell is programmed to the high end and to the low end, then takes the
+* incremental train, is programmed to the high end again and takes the
+* decremental train. G is read at +0.5 V with S low after each programming
+* and in the second half of every period.
 .param ta = tprog
 .param tb = {ta + tread}
 .param tc = {tb + tprog}
 .param td = {tc + tread}
 .param tinc = td
-.param tdec = {tinc + pulses * period}
+.param te = {tinc + pulses * period}
+.param tf = {te + tprog}
+.param tdec = {tf + tread}
 .param tend = {tdec + pulses * period}
 
 VDD vdd 0 {vdd}
@@ -24,16 +28,20 @@ VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
 IB vdd ib {ibias}
 
-* write pulses: the incremental train is cancelled at tdec, where the
-* decremental train starts
-VPROG p1 n pwl(0 -1 {ta+lag} -1 {ta+lag+edge} 0.5 {tb} 0.5 {tb+edge} 1 {tc+lag} 1 {tc+lag+edge} 0.5 {td} 0.5 {td+edge} 0)
-VINC p2 p1 pulse(0 -0.5 {tinc} {edge} {edge} {width} {period})
-VSTOP p3 p2 pulse(0 0.5 {tdec} {edge} {edge} {width} {period})
-VDEC p4 p3 pulse(0 0.5 {tdec} {edge} {edge} {width} {period})
-VREAD p5 p4 pulse(0 0.5 {tinc+width+lag} {edge} {edge} {period-width-2*lag} {period})
+* programming and its reads
+VPROG p1 n pwl(0 -1 {ta+lag} -1 {ta+lag+edge} 0.5 {tb} 0.5 {tb+edge} 1 {tc+lag} 1 {tc+lag+edge} 0.5 {td} 0.5
++ {td+edge} 0 {te} 0 {te+edge} -1 {tf+lag} -1 {tf+lag+edge} 0.5 {tdec} 0.5 {tdec+edge} 0)
+VSPROG s1 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {tb+lag} 0 {tb+lag+edge} {vdd} {tc} {vdd} {tc+edge} 0
++ {te+lag} 0 {te+lag+edge} {vdd} {tf} {vdd} {tf+edge} 0)
+
+* trains of write pulses, each followed by a read in the same period
+VINC p2 p1 pulse(0 -0.5 {tinc} {edge} {edge} {width} {period} {pulses})
+VDEC p3 p2 pulse(0 0.5 {tdec} {edge} {edge} {width} {period} {pulses})
+VRINC p4 p3 pulse(0 0.5 {tinc+width+lag} {edge} {edge} {period-width-2*lag} {period} {pulses})
+VRDEC p5 p4 pulse(0 0.5 {tdec+width+lag} {edge} {edge} {period-width-2*lag} {period} {pulses})
 VP p p5 0
-VSPROG s1 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {tb+lag} 0 {tb+lag+edge} {vdd} {tc} {vdd} {tc+edge} 0)
-VSTRAIN s s1 pulse(0 {vdd} {tinc} {edge} {edge} {width} {period})
+VSINC s2 s1 pulse(0 {vdd} {tinc} {edge} {edge} {width} {period} {pulses})
+VSDEC s s2 pulse(0 {vdd} {tdec} {edge} {edge} {width} {period} {pulses})
 XDUT p n s vcm vdd 0 ib memcell
 
 .csparam tb = {tb}
@@ -42,7 +50,6 @@ XDUT p n s vcm vdd 0 ib memcell
 .csparam tdec = {tdec}
 .csparam pulses = {pulses}
 .csparam period = {period}
-.csparam width = {width}
 .tran 0.1u {tend} 0 2u
 
 .control
@@ -61,21 +68,28 @@ echo "gmin = $&gmin" > pulse_ends.txt
 echo "gmax = $&gmax" >> pulse_ends.txt
 
 * one read before each train and one after every pulse
+let t1 = tdec - early
+meas tran istart find ip at=$&t1
+let gstart = istart / 0.5
 echo "g" > pulse_inc.txt
 echo "$&gmin" >> pulse_inc.txt
 echo "g" > pulse_dec.txt
+echo "$&gstart" >> pulse_dec.txt
 let k = 0
-while k < 2 * pulses
+while k < pulses
   let t1 = tinc + (k + 1) * period - 2 * early
   meas tran iread find ip at=$&t1
   let gread = iread / 0.5
-  if k < pulses
-    echo "$&gread" >> pulse_inc.txt
-  end
-  if k >= pulses - 1
-    echo "$&gread" >> pulse_dec.txt
-  end
+  echo "$&gread" >> pulse_inc.txt
+  let t1 = tdec + (k + 1) * period - 2 * early
+  meas tran iread find ip at=$&t1
+  let gread = iread / 0.5
+  echo "$&gread" >> pulse_dec.txt
   let k = k + 1
 end
+
+* time points, for the bench budget
+let points = length(time)
+echo "pulse time points: $&points"
 .endc
 .end

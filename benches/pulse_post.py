@@ -33,6 +33,15 @@ def check_sense(conductances, rising, name):
         raise PostError(f"the {name} train moved G the other way ({moved:+.3g} S over {FIRST} pulses)")
 
 
+def check_start(conductances, gmin, window, rising, name):
+    """The read before a train must lie outside the band that the train is counted over."""
+    share = (conductances[0] - gmin) / window
+    if (share > LOW) if rising else (share < HIGH):
+        edge = f"{LOW:.0%} or below" if rising else f"{HIGH:.0%} or above"
+        raise PostError(f"the {name} train starts at {share:.1%} of the window, inside the band it is counted "
+                        f"over, and must start at {edge}")
+
+
 def compute(folder):
     ends = values(folder / "pulse_ends.txt", ("gmin", "gmax"))
     gmin, gmax = ends["gmin"], ends["gmax"]
@@ -46,7 +55,9 @@ def compute(folder):
         reads = columns["g"]
         if len(reads) <= FIRST:
             raise PostError(f"{file} holds {len(reads) - 1} pulses, fewer than {FIRST}")
-        check_sense(reads, rising, "incremental" if rising else "decremental")
+        train = "incremental" if rising else "decremental"
+        check_sense(reads, rising, train)
+        check_start(reads, gmin, window, rising, train)
         low, high = gmin + LOW * window, gmin + HIGH * window
         count, reached = steps(reads, low, high) if rising else steps(reads, high, low)
         yield f"steps_{name}", count

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .design import read_json
+
 DEVICES = Path(__file__).resolve().parent.parent / "design" / "devices.json"
 BOLTZMANN_Q = 8.617333e-5
 SURFACE = 0.8
@@ -39,8 +41,7 @@ class AnalysisError(ValueError):
 
 
 def load_devices(path=DEVICES):
-    from .sizing import read_json
-    return read_json(path, "lawn_synapse.characterise", AnalysisError, AnalysisError)
+    return read_json(path, "python -m lawn_synapse.characterise", AnalysisError, AnalysisError)
 
 
 @dataclass

@@ -4,10 +4,12 @@
 
 import argparse
 import csv
-import json
 import sys
 import tomllib
 from pathlib import Path
+
+from . import sizing
+from .design import read_json
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "memcell"
@@ -97,14 +99,11 @@ def table(rows, found, predicted, corners):
 
 
 def write(run=RUN, out=OUT, predicted=None):
-    report = json.loads((Path(run) / "report.json").read_text()) if (Path(run) / "report.json").is_file() else None
-    if report is None:
-        raise ResultsError(f"{run}/report.json does not exist")
+    report = read_json(Path(run) / "report.json", "signoff run signoff/memcell.toml", ResultsError, ResultsError)
     found = values(Path(run) / "spec" / "values.csv")
     rows = limits()
     corners = ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
     if predicted is None:
-        from . import sizing
         predicted = sizing.predictions()
     body = table(rows, found, predicted, corners)
     text = f"""# Memcell results on the schematic

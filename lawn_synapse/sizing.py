@@ -7,7 +7,8 @@ import json
 import sys
 from pathlib import Path
 
-SIZES = Path(__file__).resolve().parent.parent / "design" / "sizes.json"
+from . import analysis
+from .design import SIZES
 
 # holdcore: lengths in um
 HOLDCORE = {
@@ -86,21 +87,6 @@ def sizes():
             "memcell": {"ibias_ua": IBIAS_UA, "vcm": VCM, "devices": devices}}
 
 
-def read_json(path, generator, missing=FileNotFoundError, garbled=ValueError):
-    """A committed JSON file, or an error that names the command that writes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise missing(f"{path} does not exist; run python -m {generator}")
-    try:
-        return json.loads(path.read_text())
-    except ValueError as error:
-        raise garbled(f"{path} is not JSON: {error}") from None
-
-
-def load(path=SIZES):
-    return read_json(path, "lawn_synapse.sizing")
-
-
 # ----------------------------------------------------------------------------
 # predictions at every corner
 # ----------------------------------------------------------------------------
@@ -177,7 +163,6 @@ def checks(found):
 
 def predictions(table=None, devices=None):
     """{corner: {figure: value}} for the sizes given, at every corner of design/devices.json."""
-    from . import analysis
     table = table or sizes()
     devices = devices or analysis.load_devices()
     found = {}
@@ -226,8 +211,6 @@ def main(argv=None):
         return 0
     Path(args.out).write_text(json.dumps(sizes(), indent=2) + "\n")
     (Path(args.out).parent / "bench_params.spice").write_text(bench_parameters(found))
-    from . import netlist
-    netlist.main(["--out", str(Path(args.out).parent.parent / "netlists")])
     return 0
 
 

@@ -59,6 +59,20 @@ def test_pulse(tmp_path):
     assert found["steps_dec"][0] == pytest.approx(96, abs=1)
 
 
+def test_pulse_decremental_train_starts_from_the_high_end(tmp_path):
+    # 5 mV a pulse: the incremental train ends at 83 %, inside the band that the
+    # decremental one is counted over, so the deck programs the high end first.
+    # The decremental train then passes 90 % at pulse 24 and runs out at 200.
+    slow = tmp_path / "slow.spice"
+    slow.write_text(MOCK.read_text().replace(".param k=2000", ".param k=1000"))
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    found = run("pulse", folder, slow)
+    assert found["steps_inc_reached"] == [0]
+    assert found["steps_dec_reached"] == [0]
+    assert found["steps_dec"][0] == pytest.approx(176, abs=1)
+
+
 def test_retention(tmp_path):
     found = run("retention", tmp_path)
     assert found["window_ratio"][0] == pytest.approx(5.0, rel=1e-3)

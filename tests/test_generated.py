@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from lawn_synapse import layout, netlist, sizing
+from lawn_synapse import design, layout, netlist, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,14 +39,20 @@ def test_committed_sizes_are_current():
 
 def test_missing_sizes_fail(tmp_path):
     with pytest.raises(FileNotFoundError, match="sizing"):
-        sizing.load(tmp_path / "sizes.json")
+        design.load(tmp_path / "sizes.json")
 
 
 def test_garbled_sizes_fail(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text("{holdcore")
     with pytest.raises(ValueError, match="not JSON"):
-        sizing.load(path)
+        design.load(path)
+
+
+def test_cells_read_sizes_without_the_sizing_module():
+    probe = ("import sys, lawn_synapse.netlist as netlist; netlist.netlists(); "
+             "sys.exit('lawn_synapse.sizing' in sys.modules)")
+    assert subprocess.run([sys.executable, "-c", probe], cwd=ROOT).returncode == 0
 
 
 def test_unknown_cell_is_refused(capsys):

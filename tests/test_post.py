@@ -212,6 +212,35 @@ def test_pulse_train_too_short_gives_a_lower_bound(tmp_path):
     assert found["steps_inc"] == [200 - 40]
 
 
+def band(share, gmin=1e-7, gmax=5e-7):
+    return gmin + share * (gmax - gmin)
+
+
+@pytest.mark.parametrize("start", [0.5, 0.895])
+def test_pulse_decremental_train_starting_inside_the_band_fails(tmp_path, start):
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(band(start), 1e-7, 50))
+    with pytest.raises(PostError, match=f"decremental train starts at {100 * start:.1f}% .* 90% or above"):
+        figures(pulse_post, tmp_path)
+
+
+def test_pulse_decremental_train_starting_just_above_90_percent_counts(tmp_path):
+    # 1 % of the window a pulse from 90.5 %: the first read below 90 % is pulse 1, below 10 % pulse 81
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(band(0.905), band(0.005), 90))
+    assert figures(pulse_post, tmp_path)["steps_dec"] == [80]
+
+
+@pytest.mark.parametrize("start", [0.5, 0.105])
+def test_pulse_incremental_train_starting_inside_the_band_fails(tmp_path, start):
+    write_pulses(tmp_path, staircase(band(start), 5e-7, 50), staircase(5e-7, 1e-7, 50))
+    with pytest.raises(PostError, match=f"incremental train starts at {100 * start:.1f}% .* 10% or below"):
+        figures(pulse_post, tmp_path)
+
+
+def test_pulse_incremental_train_starting_just_below_10_percent_counts(tmp_path):
+    write_pulses(tmp_path, staircase(band(0.095), band(0.995), 90), staircase(5e-7, 1e-7, 50))
+    assert figures(pulse_post, tmp_path)["steps_inc"] == [80]
+
+
 def test_pulse_missing_and_garbled_input(tmp_path):
     with pytest.raises(PostError, match="not written"):
         figures(pulse_post, tmp_path)

@@ -65,3 +65,6 @@ def test_missing_and_garbled_input(tmp_path):
         results.values(tmp_path / "values.csv")
     with pytest.raises(results.ResultsError, match="report.json"):
         results.write(tmp_path / "none", tmp_path / "out.md", predicted={})
+    (tmp_path / "report.json").write_text("{verdict")
+    with pytest.raises(results.ResultsError, match="not JSON"):
+        results.write(tmp_path, tmp_path / "out.md", predicted={})

@@ -2,7 +2,7 @@
 # cells/holdcore.py  hold switch and cap_cmim hold capacitor
 # ----------------------------------------------------------------------------
 
-from .. import sizing
+from .. import design
 from ..primitives import Block, cmim_array, guard, hv_row, tgate
 from ..primitives.block import union
 from ..tech.templates import tap_width
@@ -24,7 +24,7 @@ def nm(um):
 
 
 def sizes():
-    hold = sizing.load()["holdcore"]
+    hold = design.load()["holdcore"]
     return {
         "inner": {"w": nm(hold["inner_switch"]["w"]), "l": nm(hold["inner_switch"]["l"])},
         "tgate": {"wn": nm(hold["tgate"]["wn"]), "wp": nm(hold["tgate"]["wp"]), "l": nm(hold["tgate"]["l"])},

@@ -2,7 +2,7 @@
 # cells/memcell.py  VDCCTA memristor cell netlist
 # ----------------------------------------------------------------------------
 
-from .. import sizing
+from .. import design
 
 PORTS = "P N S VCM VDD VSS IBIAS"
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
@@ -54,7 +54,7 @@ CONNECTIONS = {
 
 
 def netlists():
-    devices = sizing.load()["memcell"]["devices"]
+    devices = design.load()["memcell"]["devices"]
     if set(devices) != set(CONNECTIONS):
         raise ValueError(f"design/sizes.json and cells/memcell.py name different devices: "
                          f"{sorted(set(devices) ^ set(CONNECTIONS))}")
