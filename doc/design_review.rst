@@ -109,3 +109,65 @@ A second review read the plan and the specification and raised the three cases b
      - VCM is both mid-rail and 1.65 V, which differ at four corners.
      - Fixed. VCM is a fixed 1.65 V at every corner, as the README states; every bench drives it so, and the state clamps are referred to it.
      - The parameter vcm of every deck in benches/, and lawn_synapse/sizing.py (VCM).
+
+3. Review of steps 3 to 6 of the order of work
+==============================================
+
+A review of the work items for steps 3 to 6 raised the five cases below before they were filed. Each names the test or run that covers it, or the work item that will add one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - case
+     - state
+     - covered by
+   * - PR-1
+     - In a 1:1 mirror the fingers of both devices share one gate net, so a test that finds fingers by their gate net passes a copy with two fingers swapped.
+     - Fixed. The geometry test finds each finger by the net of the source/drain strap beside it, named by the cell's labels, and a gate whose poly is on the bulk net is a dummy.
+     - tests/test_matching.py, test_swapped_fingers_on_one_gate_net_are_found: a row drawn as DBDABDAD in place of DADBBDAD, with every active gate on IN, is read back in its drawn order and refused. The fault mirror_fingers_swapped in signoff/primitives.toml swaps the first A and B fingers of both test mirrors' mirror rows, and ``make check-geometry`` turns from pass to fail on it.
+   * - PR-2
+     - Area and mismatch pull against each other once the memcell is drawn.
+     - Open.
+     - The memcell layout (issue 8): sizing's footprint estimate and the area and mismatch rows on the extracted cell.
+   * - PR-3
+     - New own rows could not stand open while unmet.
+     - Fixed in the locked pending list.
+     - ``signoff lock`` in every sign-off run.
+   * - PR-4
+     - zero_cross_mc through the hyst bench would break the CI budget.
+     - Open.
+     - Its own 1 kHz bench (issue 10).
+   * - PR-5
+     - A truncated pulse train lets a wrong cell pass write_symmetry.
+     - Open for write_symmetry. The pulse bench now programs the high end before the decremental train, and benches/pulse_post.py refuses a train that starts inside the 10 to 90 % band.
+     - tests/test_post.py covers a train starting inside the band in both directions. The write_symmetry figure and its refusal of a train that misses the band come with issue 10.
+
+4. Layout checks of the primitives
+==================================
+
+The matching geometry and the guard rings and dummies are checked on the GDS by two commands, ``make check-geometry`` (tests/test_matching.py, reading lawn_synapse/matching.py) and ``make check-layout`` (lawn_synapse/check_layout.py). Each is proven able to fail by a fault of signoff/primitives.toml. The cases and the tests that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - pair centroids apart by more than one grid step
+     - test_pair_centroids_coincide on pt_pair; test_centroids_one_grid_step_apart_pass_and_two_fail (5 nm passes, 10 nm fails in x and y, either device first); fault pair_finger_moved (ABBA drawn as AABB)
+   * - geometry against a hand value
+     - test_moved_pair_finger_shifts_the_centroids_by_hand_value: DAABBD with L of 1 um puts the centroids two gate pitches apart, 2 x (1000 + 220 + 160) = 2760 nm, as read back
+   * - mirror finger order
+     - test_mirror_finger_order on pt_nmirror and pt_pmirror, both rows of each; test_swapped_fingers_on_one_gate_net_are_found; fault mirror_fingers_swapped
+   * - drains without labels, missing and garbled GDS
+     - test_unlabelled_drains_name_no_device and test_missing_and_garbled_gds
+   * - ring with a gap of one grid step, clean ring, wrong tap type
+     - tests/test_check_layout.py; fault ring_removed on pt_ptap_ring and pt_ntap_ring
+   * - row missing its left or right dummy, dummy not tied to the bulk, clean row
+     - tests/test_check_layout.py; fault pair_dummy_dropped (pt_pair drawn as ABBAD)
+   * - check geometry against a hand value
+     - tests/test_check_layout.py, a drawn row and lone gate whose reported positions and gate count are worked out from the drawn coordinates
+   * - missing, empty and garbled GDS
+     - tests/test_check_layout.py: each exits 2, never 0

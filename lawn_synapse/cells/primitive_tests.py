@@ -2,8 +2,8 @@
 # cells/primitive_tests.py  one test cell for each layout primitive
 # ----------------------------------------------------------------------------
 
-from ..primitives import Block, cmim_array, guard, hv_row, strap, tgate
-from ..primitives.block import union
+from ..primitives import Block, cascoded_mirror, cc_pair, cmim_array, guard, hv_row, strap, tgate
+from ..primitives import mirror, pair
 
 # test sizes in nm
 ROW = dict(w=2000, l=450, nf=4)
@@ -11,6 +11,11 @@ PROW = dict(w=2000, l=400, nf=4)
 TGATE = dict(wn=1000, wp=2000, l=450)
 CMIM = dict(rows=2, columns=2, unit=10000)
 RING_DEVICE = dict(w=1000, l=450)
+
+# matched structures: W and L of one finger in nm; A is the mirror's input
+NMIRROR = dict(kind="n", w=2000, l=2000, lc=1000, pattern="DADBBDAD")
+PMIRROR = dict(kind="p", w=2000, l=2000, lc=1000, pattern="DBBDAADBBD")
+PAIR = dict(kind="n", w=4000, l=2000, pattern="DABBAD")
 
 
 def _row(name, kind, sizes, bulk):
@@ -85,6 +90,39 @@ def cmim_cell():
     return block
 
 
+def _mirror(name, sizes):
+    block = Block(name)
+    found = cascoded_mirror(block, "cm", **sizes)
+    rail = mirror.rail_of(sizes["kind"])
+    for net in ("IN", "OUT"):
+        (x0, y0), (x1, y1) = found[net]
+        block.port(net, "Metal2", x0, y0, x0 + 400, y1)
+    for net, layer in (("VC", "Metal1"), ("XA", "Metal3"), ("XB", "Metal3"), (rail, "Metal1")):
+        (x0, y0), (x1, y1) = found[net]
+        block.port(net, layer, x0, y0, x1, y1)
+    return block
+
+
+def nmirror():
+    return _mirror("pt_nmirror", NMIRROR)
+
+
+def pmirror():
+    return _mirror("pt_pmirror", PMIRROR)
+
+
+def pair_cell():
+    block = Block("pt_pair")
+    found = cc_pair(block, "dp", **PAIR)
+    for net, layer in (("DA", "Metal2"), ("DB", "Metal2"), ("TAIL", "Metal2"), ("GA", "Metal1"),
+                       ("GB", "Metal1"), ("VSS", "Metal1")):
+        (x0, y0), (x1, y1) = found[net]
+        if layer == "Metal2":
+            x1 = min(x1, x0 + 400)
+        block.port(net, layer, x0, y0, x1, y1)
+    return block
+
+
 CELLS = {
     "pt_nmos_row": nmos_row,
     "pt_pmos_row": pmos_row,
@@ -92,7 +130,12 @@ CELLS = {
     "pt_ntap_ring": ntap_ring,
     "pt_tgate": tgate_cell,
     "pt_cmim": cmim_cell,
+    "pt_nmirror": nmirror,
+    "pt_pmirror": pmirror,
+    "pt_pair": pair_cell,
 }
+
+MIRROR_PORTS = "IN OUT VC XA XB"
 
 
 def um(nm):
@@ -118,4 +161,8 @@ def netlists():
     ]))
     units = [f"XC{k + 1} PLUS MINUS cap_cmim w={um(c['unit'])} l={um(c['unit'])}" for k in range(c["rows"] * c["columns"])]
     rows.append(("pt_cmim", "PLUS MINUS", units))
+    for name, sizes in (("pt_nmirror", NMIRROR), ("pt_pmirror", PMIRROR)):
+        rail = mirror.rail_of(sizes["kind"])
+        rows.append((name, f"{MIRROR_PORTS} {rail}", mirror.netlist("", **sizes)))
+    rows.append(("pt_pair", "DA DB GA GB TAIL VSS", pair.netlist("", **PAIR)))
     return {name: (ports, lines) for name, ports, lines in rows}

@@ -25,3 +25,47 @@ def strap(block, part, columns, y, layer="Metal2", net=None):
     width = metal_width(tech, layer)
     block.wire(layer, [(min(xs), y), (max(xs), y)], width)
     return min(xs), max(xs)
+
+
+def device_row(block, name, kind, w, l, pattern, devices, bulk, active=(0, 0)):
+    """One diffusion holding the fingers of several devices in the order of pattern.
+
+    devices maps a letter to its (drain, gate, source) nets, and 'D' in the
+    pattern is a dummy gate tied to bulk. Sizes in nm, W and L per finger.
+    The diffusion's lower left corner is placed at active."""
+    params = row_params(kind, w, l, pattern, devices, bulk)
+    core = row_core(block.tech, **params)
+    origin = (active[0] + int(core[0][0]), active[1] + int(core[0][1]))
+    return block.place(name, "hv_rows", origin, **params)
+
+
+def row_params(kind, w, l, pattern, devices, bulk):
+    return dict(kind=kind, w=w, l=l, pattern=pattern, bulk=bulk,
+                devices={letter: tuple(nets) for letter, nets in devices.items()})
+
+
+def row_core(tech, **params):
+    """Core box of a device row, from the lower left corner of its diffusion."""
+    from ..tech.rows import row_shapes
+    return row_shapes(tech, params)[0].bbox(("Activ", "GatPoly", "Metal1", "Metal2"))
+
+
+MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+
+
+def row_netlist(prefix, kind, w, l, pattern, devices, bulk):
+    """SPICE lines of a device row: one instance for each device, one for each dummy."""
+    from ..tech.rows import plan
+    fingers, _ = plan(pattern, devices, bulk)
+    model = MODELS[kind]
+    lines = []
+    for letter in sorted(devices):
+        drain, gate, source = devices[letter]
+        count = sum(1 for finger in fingers if finger.device == letter)
+        lines.append(f"X{prefix}{letter} {drain} {gate} {source} {bulk} {model} "
+                     f"w={count * w / 1000:g}u l={l / 1000:g}u ng={count}")
+    dummies = [finger for finger in fingers if finger.device is None]
+    for k, finger in enumerate(dummies, 1):
+        lines.append(f"X{prefix}DUMMY{k} {finger.left} {bulk} {finger.right} {bulk} {model} "
+                     f"w={w / 1000:g}u l={l / 1000:g}u ng=1")
+    return lines

@@ -354,6 +354,8 @@ def library(tech):
     templates = TemplateLibrary(name="lawn_synapse_templates")
     templates.append(hv_mos(tech))
     templates.append(tap_ring(tech))
+    from .rows import hv_rows
+    templates.append(hv_rows(tech))
     for low in range(len(METALS) - 1):
         for high in range(low + 1, len(METALS)):
             templates.append(via_stack(tech, METALS[low], METALS[high]))

@@ -1,0 +1,267 @@
+# ----------------------------------------------------------------------------
+# tech/rows.py  hv MOS rows holding the fingers of several devices
+# ----------------------------------------------------------------------------
+
+import itertools
+from collections import namedtuple
+
+import numpy as np
+from laygo2.object.template import UserDefinedTemplate
+
+from .templates import Shapes, SizeError, cut_array, mos_geometry
+
+DUMMY = "D"
+
+# Metal2 straps over the diffusion: a Via1 pad of 0.29 um on each strip,
+# 0.21 um between pads of neighbouring tracks (Mn.b)
+TRACK_MARGIN = 145
+TRACK_PITCH = 500
+MOST_RUNS = 16
+
+Finger = namedtuple("Finger", "device gate left right")
+Column = namedtuple("Column", "net bulk")
+
+
+# ----------------------------------------------------------------------------
+# nets of the fingers and columns
+# ----------------------------------------------------------------------------
+
+def check_pattern(pattern, devices):
+    if not isinstance(pattern, str) or not pattern:
+        raise SizeError(f"a row needs a pattern of at least one letter, not {pattern!r}")
+    for letter, nets in devices.items():
+        if not (isinstance(letter, str) and len(letter) == 1 and letter.isalpha() and letter.isupper()):
+            raise SizeError(f"device names are single capital letters, not {letter!r}")
+        if letter == DUMMY:
+            raise SizeError(f"'{DUMMY}' marks a dummy gate and cannot name a device")
+        if len(nets) != 3 or not all(isinstance(net, str) and net for net in nets):
+            raise SizeError(f"device {letter} needs drain, gate and source nets, not {nets!r}")
+    unknown = sorted({c for c in pattern if c != DUMMY and c not in devices})
+    if unknown:
+        raise SizeError(f"pattern {pattern!r} holds {', '.join(map(repr, unknown))}, which name no device "
+                        f"('{DUMMY}' is a dummy)")
+    idle = sorted(letter for letter in devices if letter not in pattern)
+    if idle:
+        raise SizeError(f"device {', '.join(idle)} has no finger in pattern {pattern!r}")
+
+
+def runs(pattern):
+    """(first, last, letter) of each run of one device's fingers."""
+    found = []
+    for letter, group in itertools.groupby(enumerate(pattern), key=lambda item: item[1]):
+        group = list(group)
+        if letter != DUMMY:
+            found.append((group[0][0], group[-1][0], letter))
+    return found
+
+
+def plan(pattern, devices, bulk):
+    """Fingers and source/drain columns of a row, left to right.
+
+    devices maps a letter to its (drain, gate, source) nets. Fingers of
+    different devices that touch share a column, so their nets there must
+    agree; a dummy between two devices frees both its columns."""
+    check_pattern(pattern, devices)
+    gates = list(dict.fromkeys(devices[c][1] for c in pattern if c != DUMMY))
+    if len(gates) > 2:
+        raise SizeError(f"pattern {pattern!r} has {len(gates)} gate nets; a row has one bar above and one below")
+    lead = len(pattern) - len(pattern.lstrip(DUMMY))
+    trail = len(pattern) - len(pattern.rstrip(DUMMY))
+    inner = DUMMY in pattern[lead:len(pattern) - trail]
+    if len(gates) == 2 and inner:
+        raise SizeError(f"pattern {pattern!r}: a row with two gate nets takes dummies at its ends only")
+    found = runs(pattern)
+    if len(found) > MOST_RUNS:
+        raise SizeError(f"pattern {pattern!r} has {len(found)} runs of fingers, more than {MOST_RUNS}")
+
+    best = None
+    for flips in itertools.product((False, True), repeat=len(found)):
+        columns = [None] * (len(pattern) + 1)
+        roles = [None] * (len(pattern) + 1)
+        fits = True
+        for (first, last, letter), flip in zip(found, flips):
+            drain, _, source = devices[letter]
+            for k in range(first, last + 2):
+                source_side = ((k - first) % 2 == 0) != flip
+                net, role = (source, "s") if source_side else (drain, "d")
+                if columns[k] is not None and columns[k] != net:
+                    fits = False
+                columns[k], roles[k] = net, role
+        if not fits:
+            continue
+        score = score_of(found, roles)
+        if best is None or score > best[0]:
+            best = (score, columns)
+    if best is None:
+        raise SizeError(f"pattern {pattern!r} cannot be drawn on one diffusion: two touching fingers of "
+                        f"different devices share no net; put a dummy between them")
+    columns = [Column(bulk, True) if net is None else Column(net, False) for net in best[1]]
+
+    fingers = []
+    for k, letter in enumerate(pattern):
+        gate = bulk if letter == DUMMY else devices[letter][1]
+        fingers.append(Finger(None if letter == DUMMY else letter, gate, columns[k].net, columns[k + 1].net))
+    return fingers, columns
+
+
+def score_of(found, roles):
+    """Sources at the ends of each run, then a layout symmetric about the centre."""
+    ends = sum((roles[first] == "s") + (roles[last + 1] == "s") for first, last, _ in found)
+    size = len(roles)
+    mirrored = sum(roles[k] == roles[size - 1 - k] for k in range(size))
+    return (ends, mirrored)
+
+
+def straps(devices, columns):
+    """Nets strapped on Metal2, bottom track first: each device's source, then its drain."""
+    wanted = []
+    for letter in sorted(devices):
+        drain, _, source = devices[letter]
+        wanted += [source, drain]
+    used = {column.net for column in columns if not column.bulk}
+    return [net for net in dict.fromkeys(wanted) if net in used]
+
+
+# ----------------------------------------------------------------------------
+# shapes
+# ----------------------------------------------------------------------------
+
+def row_geometry(tech, params):
+    r = tech.rules
+    pattern, devices, bulk = params.get("pattern"), params.get("devices") or {}, params.get("bulk")
+    if not bulk:
+        raise SizeError("a row needs the net of its bulk")
+    fingers, columns = plan(pattern, devices, bulk)
+    g = mos_geometry(tech, {"kind": params.get("kind"), "w": params.get("w"), "l": params.get("l"),
+                            "nf": len(pattern)})
+    nets = straps(devices, columns)
+    tracks = (g["w"] - 2 * TRACK_MARGIN) // TRACK_PITCH + 1
+    if len(nets) > tracks:
+        raise SizeError(f"W of {g['w']} nm holds {tracks} source/drain straps, and pattern {pattern!r} "
+                        f"needs {len(nets)} ({', '.join(nets)})")
+    gates = list(dict.fromkeys(f.gate for f in fingers if f.device))
+    gap = max(r["Gat_d"], r["Cnt_e"] - r["Cnt_d"], r["M1_b"] - (r["Cnt_d"] - r["M1_c1"]), r["Gat_c"] + r["Gat_b"])
+    g.update(pattern=pattern, fingers=fingers, sd_columns=columns, straps=nets, gate_nets=gates, gap=gap,
+             bar=r["Cnt_a"] + 2 * r["Cnt_d"])
+    return g
+
+
+def via1(tech, s, x, y):
+    r = tech.rules
+    half, pad = r["V1_a"] // 2, r["V1_a"] // 2 + r["V1_c1"]
+    s.rect("Via1", x - half, y - half, x + half, y + half)
+    s.rect("Metal1", x - pad, y - pad, x + pad, y + pad)
+    s.rect("Metal2", x - pad, y - pad, x + pad, y + pad)
+
+
+def row_shapes(tech, params):
+    r = tech.rules
+    g = row_geometry(tech, params)
+    s = Shapes(tech)
+    w, l, columns, gap, bar = g["w"], g["l"], g["columns"], g["gap"], g["bar"]
+    contact = r["Cnt_a"]
+    strip = max(r["V1_a"] + 2 * r["V1_c"], r["M1_a"])
+    endcap = r["Gat_c"]
+    fingers, nets = g["fingers"], g["sd_columns"]
+    gate_x = [(columns[k] + columns[k + 1]) // 2 for k in range(len(fingers))]
+    low_bar = (-gap - bar, -gap)
+    high_bar = (w + gap, w + gap + bar)
+    rail = (low_bar[0] + r["Cnt_d"] - r["M1_c1"], low_bar[1] - r["Cnt_d"] + r["M1_c1"])
+
+    # diffusion, the first shape, which Block.active reads
+    s.rect("Activ", 0, 0, g["width"], w)
+
+    # source/drain strips; bulk columns reach down to the dummy rail
+    for k, (x, column) in enumerate(zip(columns, nets)):
+        bottom = rail[0] if column.bulk else 0
+        s.rect("Metal1", x - strip // 2, bottom, x + strip // 2, w)
+        cut_array(tech, s, "Cont", x - contact // 2, r["Cnt_c"], x + contact // 2, w - r["Cnt_c"],
+                  contact, r["Cnt_b"])
+        s.pin(f"col{k}", "Metal1", x - strip // 2, bottom, x + strip // 2, w, net=column.net)
+
+    # gate fingers: the first gate net has its bar above, the second below
+    sides = {net: side for net, side in zip(g["gate_nets"], ("top", "bottom"))}
+    for finger, x in zip(fingers, gate_x):
+        if finger.device is None or sides[finger.gate] == "bottom":
+            low, high = low_bar[0], w + endcap
+        else:
+            low, high = -endcap, high_bar[1]
+        s.rect("GatPoly", x - l // 2, low, x + l // 2, high)
+    for net, side in sides.items():
+        xs = [x for finger, x in zip(fingers, gate_x) if finger.device and finger.gate == net]
+        y0, y1 = high_bar if side == "top" else low_bar
+        s.rect("GatPoly", xs[0] - l // 2, y0, xs[-1] + l // 2, y1)
+        cut_array(tech, s, "Cont", xs[0] - l // 2 + r["Cnt_d"], y0 + r["Cnt_d"],
+                  xs[-1] + l // 2 - r["Cnt_d"], y1 - r["Cnt_d"], contact, r["Cnt_b"])
+        reach = max(l // 2, contact // 2 + r["M1_c1"])
+        m0, m1 = y0 + r["Cnt_d"] - r["M1_c1"], y1 - r["Cnt_d"] + r["M1_c1"]
+        s.rect("Metal1", xs[0] - reach, m0, xs[-1] + reach, m1)
+        s.pin(f"g_{net}", "Metal1", xs[0] - reach, m0, xs[-1] + reach, m1, net=net)
+
+    # dummy gates tie to a Metal1 rail below the row, which joins the bulk
+    # columns; with a gate bar below, the rail stops short of it at each end
+    dummies = [x for finger, x in zip(fingers, gate_x) if finger.device is None]
+    for x in dummies:
+        middle = (low_bar[0] + low_bar[1]) // 2
+        s.rect("Cont", x - contact // 2, middle - contact // 2, x + contact // 2, middle + contact // 2)
+    half = max(contact // 2 + r["M1_c1"], strip // 2)
+    groups = {}
+    if "bottom" in sides.values():
+        lead = len(g["pattern"]) - len(g["pattern"].lstrip(DUMMY))
+        trail = len(g["pattern"]) - len(g["pattern"].rstrip(DUMMY))
+        if lead:
+            groups["bulk_left"] = (columns[0], gate_x[lead - 1])
+        if trail:
+            groups["bulk_right"] = (gate_x[len(fingers) - trail], columns[-1])
+    else:
+        bulk_x = [x for x, column in zip(columns, nets) if column.bulk] + dummies
+        if bulk_x:
+            groups["bulk"] = (min(bulk_x), max(bulk_x))
+    for pin, (x0, x1) in groups.items():
+        s.rect("Metal1", x0 - half, rail[0], x1 + half, rail[1])
+        s.pin(pin, "Metal1", x0 - half, rail[0], x1 + half, rail[1], net=params["bulk"])
+
+    # Metal2 straps, one track for each source/drain net
+    for track, net in enumerate(g["straps"]):
+        y = TRACK_MARGIN + track * TRACK_PITCH
+        xs = [x for x, column in zip(columns, nets) if column.net == net and not column.bulk]
+        for x in xs:
+            via1(tech, s, x, y)
+        least = tech.snap_up(r["Mn_d_um2"] * 1e6 / r["Mn_a"])
+        x0, x1 = xs[0] - r["V1_a"] // 2 - r["V1_c1"], xs[-1] + r["V1_a"] // 2 + r["V1_c1"]
+        if x1 - x0 < least:
+            grow = tech.snap_up((least - (x1 - x0)) / 2)
+            x0, x1 = x0 - grow, x1 + grow
+        s.rect("Metal2", x0, y - r["Mn_a"] // 2, x1, y + r["Mn_a"] // 2)
+        s.pin(f"sd_{net}", "Metal2", x0, y - r["Mn_a"] // 2, x1, y + r["Mn_a"] // 2, net=net)
+
+    # implants, well and thick oxide around the row
+    bbox = s.bbox()
+    oxide = max(r["TGO_a"], r["TGO_c"])
+    s.rect("ThickGateOx", bbox[0][0] - oxide, bbox[0][1] - oxide, bbox[1][0] + oxide, bbox[1][1] + oxide)
+    if g["kind"] == "p":
+        implant = 400  # pSD.i1, enclosure of a thick-oxide PFET gate
+        poly = s.bbox(("GatPoly",))
+        s.rect("pSD", min(-implant, poly[0][0] - r["Cnt_d"]), min(-implant, poly[0][1] - r["Cnt_d"]),
+               max(g["width"] + implant, poly[1][0] + r["Cnt_d"]), max(w + implant, poly[1][1] + r["Cnt_d"]))
+        well = r["NW_c1"]
+        s.rect("NWell", -well, bbox[0][1] - well, g["width"] + well, bbox[1][1] + well)
+    g["gate_x"] = gate_x
+    return s, g
+
+
+def hv_rows(tech):
+    def bbox(params):
+        return row_shapes(tech, params)[0].bbox(("Activ", "GatPoly", "Metal1", "Metal2"))
+
+    def pins(params):
+        return row_shapes(tech, params)[0].pins
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        s, g = row_shapes(tech, params)
+        core = s.bbox(("Activ", "GatPoly", "Metal1", "Metal2"))
+        instance = s.instance(name, f"hv_{g['kind']}rows", transform, params={**params, **g}, bbox=core)
+        instance.params["active"] = np.asarray(s.rects["r0"].xy)
+        return instance
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name="hv_rows")

@@ -9,7 +9,7 @@ The cells and libraries of the project are listed below.
 | name | kind | status |
 |---|---|---|
 | lawn_synapse.tech | laygo2 technology for SG13G2 and a writer to klayout.db | built |
-| lawn_synapse.primitives | hv MOS rows with end dummies, ptap and ntap guard rings, transmission gate, cap_cmim unit array | built |
+| lawn_synapse.primitives | hv MOS rows with end dummies, rows of several devices in a given finger order, cascoded current mirrors (nmos and pmos), common-centroid differential pair, ptap and ntap guard rings, transmission gate, cap_cmim unit array | built; one test cell each, clean in DRC and LVS |
 | holdcore | hold switch and 2 pF cap_cmim hold capacitor | layout clean in DRC and LVS |
 | memcell | the VDCCTA memristor cell | schematic, measured by every bench at every corner; no layout |
 | cab2x2, colreadout | 2x2 CAB and column read-out (stretch) | not built |
@@ -46,29 +46,28 @@ The project needs the tools below on PATH, with PDK_ROOT pointing at a folder th
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification |
 | ngspice, Magic, Netgen, KLayout | called by signoff |
-| Python 3.11, GNU make | generators and tests |
+| Python 3.11 with venv (python3-venv), GNU make | generators and tests |
 
-The Python packages are installed into a virtual environment in the project folder.
-
-    python3 -m venv .venv
-    .venv/bin/pip install -e ".[test]"
+The Python packages are kept in a virtual environment, .venv in the project folder. Both `make` and `make test` create it with `python3 -m venv` when it is missing and install the project into it with its test extras, and they install again after pyproject.toml changes. Nothing else needs to be set up. Another interpreter can be given as `make PYTHON=...`, and no virtual environment is made then.
 
 ## 3. Use
 
-Two commands are used after set-up.
+Two commands are used, and on a fresh machine they are also the whole set-up.
 
-    make        # layouts, then each signoff configuration once
-    make test   # the same build and sign-off, then pytest; prints signoff/pending
+    make        # layouts, the layout check, then each signoff configuration once
+    make test   # the same build, check and sign-off, then pytest; prints signoff/pending
 
-`make` builds the GDS of every cell under build/gds and runs `signoff run` on signoff/primitives.toml and signoff/memcell.toml. The last line that signoff prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and SIGNOFF FAIL or ERROR fails the build. `make test` also runs the pytest suite and prints the open items.
+`make` builds the GDS of every cell under build/gds, runs the layout check on them and runs `signoff run` on signoff/primitives.toml and signoff/memcell.toml. The last line that signoff prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and SIGNOFF FAIL or ERROR fails the build. `make test` also runs the pytest suite and prints the open items. A failed layout check or sign-off still leaves pytest and the open items to run, and `make test` then fails.
 
 Further targets are listed below.
 
 | target | action |
 |---|---|
 | make layout | every GDS from source |
+| make check-layout | the layout check on every GDS: each MOS gate inside a closed ring of its bulk's taps, each row of two or more gates ended by a dummy tied to the bulk at each side; one line for each miss, exit 1 on any |
+| make check-geometry | the matching test on build/gds: equal gate centroids of the pair's two devices, and each mirror row in the finger order of its pattern, with fingers told apart by the net of their drain strap |
 | make netlists | rewrites netlists/*.spice from the generators |
-| make sizes | prints the hand analysis at every corner and rewrites design/sizes.json, design/bench_params.spice and the netlists |
+| make sizes | prints the hand analysis at every corner, rewrites design/sizes.json and design/bench_params.spice, then runs make netlists |
 | make devices | rewrites design/devices.json, the hv MOS sweeps that the hand analysis reads |
 | make results | rewrites doc/schematic_results.md from the memcell sign-off run |
 
