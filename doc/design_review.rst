@@ -72,7 +72,7 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - A full memcell run took about 68 minutes on 2 cores at 2.5 ms a time point with 1 us hold steps.
      - medium
      - Budgets in time points for each bench, hold steps of at least 10 us with breakpoints at the S edges, and the extracted cell's cost per time point recorded when its layout first exists.
-     - Each bench has a budget in time points: the pulse bench takes about 35,000 for 400 pulses, and the retention bench holds with 10 us steps (about 4,000 points for 3 states and 3 cells). A full ``signoff run signoff/memcell.toml`` on the schematic took 73 s on 8 cores, and the whole of ``bash .ci/run`` 285 s with two cores. The cost per time point of the extracted cell comes with the memcell layout.
+     - Each bench has a budget in time points: the pulse bench takes 34,900 to 37,900 for 400 pulses and the programming of the high end before the decremental train (it prints its count; schematic run of ``bash .ci/run`` on 2026-12-23), and the retention bench holds with 10 us steps (about 4,000 points for 3 states and 3 cells). In that run the memcell spec check on the schematic took 249 s, and the whole of ``bash .ci/run`` on a clean clone 321 s with two cores. The cost per time point of the extracted cell comes with the memcell layout.
    * - DR-12
      - A rhigh X resistor for unity Z gain needs 125 to 250 Mohm, 92k to 184k squares, 11 to 23 times the cell.
      - medium

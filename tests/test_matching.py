@@ -123,3 +123,19 @@ def test_missing_and_garbled_gds(tmp_path):
     garbled.write_bytes(bytes(range(256)) * 4)
     with pytest.raises(matching.MatchingError, match="cannot be read"):
         matching.rows(garbled, PAIR_DRAINS, "VSS")
+
+
+@pytest.mark.parametrize("kind, rail, pattern", [("n", "VSS", "DBBDAADBBD"), ("p", "VDD", "DADBBDAD")])
+def test_other_ratio_of_each_kind_keeps_its_order(tmp_path, kind, rail, pattern):
+    # the test cells are a 1:1 nmos and a 1:2 pmos mirror; these are the other two
+    from lawn_synapse import check_layout
+    from lawn_synapse.primitives import cascoded_mirror
+    block = Block(f"mirror_{kind}")
+    found = cascoded_mirror(block, "cm", kind, 2000, 2000, 1000, pattern)
+    for net, layer in (("IN", "Metal2"), ("OUT", "Metal2"), ("XA", "Metal3"), ("XB", "Metal3"), (rail, "Metal1")):
+        (x0, y0), (x1, y1) = found[net]
+        block.port(net, layer, x0, y0, x1, y1)
+    writer = Writer(block.tech)
+    path = writer.write(tmp_path / f"{block.name}.gds", block.write(writer))
+    assert matching.order_miss(matching.rows(path, MIRROR_DRAINS, rail), pattern) is None
+    assert check_layout.run([path]) == 0

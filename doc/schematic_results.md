@@ -22,7 +22,7 @@ hand analysis has one.
 | area | at most 4000 um2 | not run | not run | not run | not run | not run |  | not measured |
 | lobe_fall | at least 1.1 ratio | 1.441 | 1.427 | 1.419 | 1.417 | 1.462 |  | met |
 | steps_inc | at least 16 pulses | 121 | 119 | 106 | 100 | 121 | 64 at sf_hot (0.8 x window over one step) | met |
-| steps_dec | at least 16 pulses | 85 | 84 | 75 | 68 | 87 | 64 at sf_hot (0.8 x window over one step) | met |
+| steps_dec | at least 16 pulses | 84 | 84 | 75 | 68 | 88 | 64 at sf_hot (0.8 x window over one step) | met |
 | va_track | at most 5 % | not run | not asked | not asked | not asked | not asked |  | not measured |
 | array_wrong | at most 0 cells | 0 | 0 | 0 | 0 | 0 |  | met |
 | array_disturb | at most 2 % | 0.0003769 | 0.0005338 | 0.002642 | 0.0002779 | 0.001718 |  | met |
