@@ -118,3 +118,32 @@ def test_kit_minimum_width_and_length():
     assert row(kind="p", l=400)
     with pytest.raises(SizeError, match="L of 395 nm is under 400 nm"):
         row(kind="p", l=395)
+
+
+# ----------------------------------------------------------------------------
+# series units
+# ----------------------------------------------------------------------------
+
+SERIES = {"A": ("DA", "G", "VSS", 2), "B": ("DB", "G", "VSS", 2)}
+
+
+def test_series_units_open_into_gates_with_inner_columns():
+    fingers, columns = plan("DABBAD", SERIES, "VSS")
+    assert len(fingers) == 10
+    assert [column.net for column in columns] == [
+        "VSS", "DA", "A1.1", "VSS", "B1.1", "DB", "B2.1", "VSS", "A2.1", "DA", "VSS"]
+    assert [column.inner for column in columns].count(True) == 4
+    assert [(f.device, f.unit) for f in fingers[1:3]] == [("A", 1), ("A", 1)]
+
+
+def test_series_netlist_gives_one_instance_for_each_gate():
+    lines = row_netlist("T", "n", 2000, 1000, "DABBAD", SERIES, "VSS")
+    assert "XTA1_1 DA G TA1_1 VSS sg13_hv_nmos w=2u l=1u ng=1" in lines
+    assert "XTA1_2 TA1_1 G VSS VSS sg13_hv_nmos w=2u l=1u ng=1" in lines
+    assert len(lines) == 10
+
+
+@pytest.mark.parametrize("steps", [0, -1, 1.5, "2"])
+def test_series_count_must_be_whole_and_positive(steps):
+    with pytest.raises(SizeError, match="gates in series"):
+        plan("DAD", {"A": ("DA", "G", "VSS", steps)}, "VSS")

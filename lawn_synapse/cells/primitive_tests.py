@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 from ..primitives import Block, cascoded_mirror, cc_pair, cmim_array, guard, hv_row, strap, tgate
-from ..primitives import mirror, pair
+from ..primitives import device_row, mirror, pair
+from ..primitives.mirror import to_ring
+from ..primitives.mos import row_netlist
 
 # test sizes in nm
 ROW = dict(w=2000, l=450, nf=4)
@@ -16,6 +18,8 @@ RING_DEVICE = dict(w=1000, l=450)
 NMIRROR = dict(kind="n", w=2000, l=2000, lc=1000, pattern="DADBBDAD")
 PMIRROR = dict(kind="p", w=2000, l=2000, lc=1000, pattern="DBBDAADBBD")
 PAIR = dict(kind="n", w=4000, l=2000, pattern="DABBAD")
+STACK = dict(kind="n", w=2000, l=1000, pattern="DABBAD", bulk="VSS",
+             devices={"A": ("DA", "G", "VSS", 2), "B": ("DB", "G", "VSS", 2)})
 
 
 def _row(name, kind, sizes, bulk):
@@ -123,6 +127,26 @@ def pair_cell():
     return block
 
 
+def stack_cell():
+    """A 1:1 mirror whose devices are each two gates in series, as long devices are drawn."""
+    block = Block("pt_stack")
+    device_row(block, "row", **STACK)
+    guard(block, "ring", "p", ["row"], net="VSS")
+    to_ring(block, block.pin_box("row", "bulk"), "ring", "left")
+    for net in ("DA", "DB"):
+        (x0, y0), (x1, y1) = block.pin_box("row", f"sd_{net}")
+        block.port(net, "Metal2", x0, y0, x1, y1)
+    (x0, y0), (x1, y1) = block.pin_box("row", "sd_VSS")
+    band = block.box("ring")[1][0] - 150
+    block.rect("Metal2", x1 - 10, y0, band + 100, y1)
+    block.via("Metal1", "Metal2", band, (y0 + y1) // 2, area=False)
+    for pin, net in (("g_G", "G"), ("s", "VSS")):
+        part = "ring" if net == "VSS" else "row"
+        (x0, y0), (x1, y1) = block.pin_box(part, pin)
+        block.port(net, "Metal1", x0, y0, x1, y1)
+    return block
+
+
 CELLS = {
     "pt_nmos_row": nmos_row,
     "pt_pmos_row": pmos_row,
@@ -133,6 +157,7 @@ CELLS = {
     "pt_nmirror": nmirror,
     "pt_pmirror": pmirror,
     "pt_pair": pair_cell,
+    "pt_stack": stack_cell,
 }
 
 MIRROR_PORTS = "IN OUT VC XA XB"
@@ -165,4 +190,5 @@ def netlists():
         rail = mirror.rail_of(sizes["kind"])
         rows.append((name, f"{MIRROR_PORTS} {rail}", mirror.netlist("", **sizes)))
     rows.append(("pt_pair", "DA DB GA GB TAIL VSS", pair.netlist("", **PAIR)))
+    rows.append(("pt_stack", "DA DB G VSS", row_netlist("", **STACK)))
     return {name: (ports, lines) for name, ports, lines in rows}

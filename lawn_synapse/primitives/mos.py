@@ -54,18 +54,30 @@ MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
 
 def row_netlist(prefix, kind, w, l, pattern, devices, bulk):
-    """SPICE lines of a device row: one instance for each device, one for each dummy."""
-    from ..tech.rows import plan
-    fingers, _ = plan(pattern, devices, bulk)
+    """SPICE lines of a device row: one instance for each device, one for each dummy.
+
+    A device drawn as series units takes one instance for each gate, and the
+    inner nets of its units are named after the prefix (XTA1_2)."""
+    from ..tech.rows import plan, stack
+    fingers, columns = plan(pattern, devices, bulk)
+    inner = {column.net: f"{prefix}{column.net.replace('.', '_')}" for column in columns if column.inner}
     model = MODELS[kind]
+    size = f"w={w / 1000:g}u l={l / 1000:g}u"
     lines = []
     for letter in sorted(devices):
-        drain, gate, source = devices[letter]
-        count = sum(1 for finger in fingers if finger.device == letter)
-        lines.append(f"X{prefix}{letter} {drain} {gate} {source} {bulk} {model} "
-                     f"w={count * w / 1000:g}u l={l / 1000:g}u ng={count}")
+        drain, gate, source = devices[letter][:3]
+        mine = [finger for finger in fingers if finger.device == letter]
+        if stack(devices, letter) == 1:
+            lines.append(f"X{prefix}{letter} {drain} {gate} {source} {bulk} {model} "
+                         f"w={len(mine) * w / 1000:g}u l={l / 1000:g}u ng={len(mine)}")
+            continue
+        steps = {}
+        for finger in mine:
+            steps[finger.unit] = steps.get(finger.unit, 0) + 1
+            left, right = (inner.get(net, net) for net in (finger.left, finger.right))
+            lines.append(f"X{prefix}{letter}{finger.unit}_{steps[finger.unit]} {left} {gate} {right} {bulk} "
+                         f"{model} {size} ng=1")
     dummies = [finger for finger in fingers if finger.device is None]
     for k, finger in enumerate(dummies, 1):
-        lines.append(f"X{prefix}DUMMY{k} {finger.left} {bulk} {finger.right} {bulk} {model} "
-                     f"w={w / 1000:g}u l={l / 1000:g}u ng=1")
+        lines.append(f"X{prefix}DUMMY{k} {finger.left} {bulk} {finger.right} {bulk} {model} {size} ng=1")
     return lines

@@ -18,8 +18,8 @@ TRACK_MARGIN = 145
 TRACK_PITCH = 500
 MOST_RUNS = 16
 
-Finger = namedtuple("Finger", "device gate left right")
-Column = namedtuple("Column", "net bulk")
+Finger = namedtuple("Finger", "device gate left right unit")
+Column = namedtuple("Column", "net bulk inner", defaults=(False,))
 
 
 # ----------------------------------------------------------------------------
@@ -34,8 +34,10 @@ def check_pattern(pattern, devices):
             raise SizeError(f"device names are single capital letters, not {letter!r}")
         if letter == DUMMY:
             raise SizeError(f"'{DUMMY}' marks a dummy gate and cannot name a device")
-        if len(nets) != 3 or not all(isinstance(net, str) and net for net in nets):
+        if len(nets) not in (3, 4) or not all(isinstance(net, str) and net for net in nets[:3]):
             raise SizeError(f"device {letter} needs drain, gate and source nets, not {nets!r}")
+        if len(nets) == 4 and not (isinstance(nets[3], int) and nets[3] >= 1):
+            raise SizeError(f"device {letter} needs a whole number of gates in series, not {nets[3]!r}")
     unknown = sorted({c for c in pattern if c != DUMMY and c not in devices})
     if unknown:
         raise SizeError(f"pattern {pattern!r} holds {', '.join(map(repr, unknown))}, which name no device "
@@ -55,12 +57,19 @@ def runs(pattern):
     return found
 
 
+def stack(devices, letter):
+    """Gates in series in one unit of a device: a fourth entry after its nets, else 1."""
+    return 1 if letter == DUMMY or len(devices[letter]) == 3 else devices[letter][3]
+
+
 def plan(pattern, devices, bulk):
     """Fingers and source/drain columns of a row, left to right.
 
-    devices maps a letter to its (drain, gate, source) nets. Fingers of
-    different devices that touch share a column, so their nets there must
-    agree; a dummy between two devices frees both its columns."""
+    devices maps a letter to its (drain, gate, source) nets, and optionally
+    the number of gates in series that one letter of the pattern stands for.
+    Units of different devices that touch share a column, so their nets there
+    must agree; a dummy between two devices frees both its columns. The inner
+    columns of a series unit are named letter, unit and step (A2.1)."""
     check_pattern(pattern, devices)
     gates = list(dict.fromkeys(devices[c][1] for c in pattern if c != DUMMY))
     if len(gates) > 2:
@@ -80,7 +89,7 @@ def plan(pattern, devices, bulk):
         roles = [None] * (len(pattern) + 1)
         fits = True
         for (first, last, letter), flip in zip(found, flips):
-            drain, _, source = devices[letter]
+            drain, _, source = devices[letter][:3]
             for k in range(first, last + 2):
                 source_side = ((k - first) % 2 == 0) != flip
                 net, role = (source, "s") if source_side else (drain, "d")
@@ -95,12 +104,19 @@ def plan(pattern, devices, bulk):
     if best is None:
         raise SizeError(f"pattern {pattern!r} cannot be drawn on one diffusion: two touching fingers of "
                         f"different devices share no net; put a dummy between them")
-    columns = [Column(bulk, True) if net is None else Column(net, False) for net in best[1]]
+    edges = [Column(bulk, True) if net is None else Column(net, False) for net in best[1]]
 
-    fingers = []
+    # series units open into their gates, with an inner column between each two
+    fingers, columns, counts = [], [edges[0]], {}
     for k, letter in enumerate(pattern):
         gate = bulk if letter == DUMMY else devices[letter][1]
-        fingers.append(Finger(None if letter == DUMMY else letter, gate, columns[k].net, columns[k + 1].net))
+        counts[letter] = counts.get(letter, 0) + 1
+        steps = stack(devices, letter)
+        for step in range(1, steps + 1):
+            right = edges[k + 1] if step == steps else Column(f"{letter}{counts[letter]}.{step}", False, True)
+            unit = None if letter == DUMMY else counts[letter]
+            fingers.append(Finger(None if letter == DUMMY else letter, gate, columns[-1].net, right.net, unit))
+            columns.append(right)
     return fingers, columns
 
 
@@ -116,9 +132,9 @@ def straps(devices, columns):
     """Nets strapped on Metal2, bottom track first: each device's source, then its drain."""
     wanted = []
     for letter in sorted(devices):
-        drain, _, source = devices[letter]
+        drain, _, source = devices[letter][:3]
         wanted += [source, drain]
-    used = {column.net for column in columns if not column.bulk}
+    used = {column.net for column in columns if not column.bulk and not column.inner}
     return [net for net in dict.fromkeys(wanted) if net in used]
 
 
@@ -133,7 +149,7 @@ def row_geometry(tech, params):
         raise SizeError("a row needs the net of its bulk")
     fingers, columns = plan(pattern, devices, bulk)
     g = mos_geometry(tech, {"kind": params.get("kind"), "w": params.get("w"), "l": params.get("l"),
-                            "nf": len(pattern)})
+                            "nf": len(fingers)})
     nets = straps(devices, columns)
     tracks = (g["w"] - 2 * TRACK_MARGIN) // TRACK_PITCH + 1
     if len(nets) > tracks:

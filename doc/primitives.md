@@ -4,6 +4,8 @@
 
 The matched structures of the memcell are drawn from rows of several devices. A row is one hv diffusion holding the fingers of two or more devices in the order of a pattern, for example `DABBAD`, where `D` is a dummy gate tied to the row's bulk and each other letter is a device. Fingers of different devices that touch share a source/drain column, so their nets there must agree. A dummy between them frees both columns. Each source/drain net of the row has its own Metal2 strap over the diffusion, each gate net its own poly bar (the first above the row, the second below), and the dummies tie to a Metal1 rail below the row that joins the bulk columns at the ends.
 
+A long device can be drawn as units of several gates in series, each unit standing for one letter of the pattern. The inner columns of a unit carry no strap, and the netlist shows one instance for each gate, so that LVS compares like with like.
+
 The generator refuses a pattern it cannot draw and names the reason. It refuses an unknown letter, a device with no finger, W or L under the kit minimum, more than two gate nets, a dummy inside a row with two gate nets, touching fingers that share no net, and a W that holds fewer Metal2 straps than the row has source/drain nets (a W holds (W - 0.29 um) / 0.5 um straps, rounded down, plus one).
 
 The cascoded mirror places its mirror row and its cascode row one above the other with the same pattern. The mirror gates are joined to IN, the drain of the input cascode (wide-swing connection), and the cascode gates are brought out as VC. Because the cascodes of A and B share no net, the pattern puts a dummy between unlike devices. The mirror drains XA and XB rise on Metal3 beside the rows, and the whole mirror lies inside a ring of its bulk's taps.
@@ -19,8 +21,9 @@ The test cells are listed below. Each is in signoff/primitives.toml, and their s
 | pt_nmirror | IN OUT VC XA XB VSS | 1:1 nmos mirror, W 4 um L 2 um, cascodes W 4 um L 1 um | DADBBDAD in both rows |
 | pt_pmirror | IN OUT VC XA XB VDD | 1:2 pmos mirror, A W 4 um, B W 8 um, L 2 um, cascodes L 1 um | DBBDAADBBD in both rows |
 | pt_pair | DA DB GA GB TAIL VSS | nmos pair, each device W 8 um (two fingers of 4 um) L 2 um | DABBAD |
+| pt_stack | DA DB G VSS | 1:1 nmos mirror, each unit two gates of W 2 um L 1 um in series | DABBAD |
 
-The generator draws the other ratio of each kind too (a 1:2 nmos and a 1:1 pmos mirror). These are read back by tests/test_matching.py and pass the layout check, but they have no test cell and are not run through DRC or LVS.
+pt_stack has no bench. It is in DRC and LVS only, to hold the series units to their netlist. The generator draws the other ratio of each kind too (a 1:2 nmos and a 1:1 pmos mirror). These are read back by tests/test_matching.py and pass the layout check, but they have no test cell and are not run through DRC or LVS.
 
 ## 3. Results
 
