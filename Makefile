@@ -14,7 +14,7 @@ SIGNOFF     ?= signoff
 INSTALLED := $(if $(filter $(abspath $(VENV)/bin/python),$(abspath $(PYTHON))),$(VENV)/installed)
 
 CELLS    := pt_nmos_row pt_pmos_row pt_ptap_ring pt_ntap_ring pt_tgate pt_cmim \
-            pt_nmirror pt_pmirror pt_pair pt_stack holdcore
+            pt_nmirror pt_pmirror pt_pair pt_stack holdcore memcell
 GDS      := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(shell find lawn_synapse -name '*.py') design/sizes.json
 CONFIGS  := primitives memcell

@@ -129,8 +129,8 @@ A review of the work items for steps 3 to 6 raised the five cases below before t
      - tests/test_matching.py, test_swapped_fingers_on_one_gate_net_are_found: a row drawn as DBDABDAD in place of DADBBDAD, with every active gate on IN, is read back in its drawn order and refused. The fault mirror_fingers_swapped in signoff/primitives.toml swaps the first A and B fingers of both test mirrors' mirror rows, and ``make check-geometry`` turns from pass to fail on it.
    * - PR-2
      - Area and mismatch pull against each other once the memcell is drawn.
-     - Open.
-     - The memcell layout (issue 8): sizing's footprint estimate and the area and mismatch rows on the extracted cell.
+     - Open, and measured. The memcell is drawn from the primitives and is clean in DRC and LVS in one run outside CI, but it is 15,018 um2 against 4000 um2. Its groups alone, each in its ring, draw 9,471 um2 for 2,712 um2 of gate area, because a row adds about 1.3 um of gate bar and dummy rail to its height and the long devices are narrow. Mismatch on that extracted cell is 1.33, 1.63 and 1.08 % at tt, ss_hot and ff_cold. No sizing revision has been made yet.
+     - ``memcell.footprint()`` measures each group as drawn, and doc/memcell_layout.md gives the groups, the extracted run and its figures. tests/test_memcell_layout.py checks one group's footprint against a hand calculation. The area row stays open until the sizing shrinks the long devices.
    * - PR-3
      - New own rows could not stand open while unmet.
      - Fixed in the locked pending list.

@@ -11,8 +11,8 @@ from .tech.writer import Writer
 
 
 def generators():
-    from .cells import holdcore, primitive_tests
-    return {**primitive_tests.CELLS, **holdcore.CELLS}
+    from .cells import holdcore, memcell, primitive_tests
+    return {**primitive_tests.CELLS, **holdcore.CELLS, **memcell.CELLS}
 
 
 def build(names, folder):

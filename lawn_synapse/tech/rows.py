@@ -134,7 +134,11 @@ def straps(devices, columns):
     for letter in sorted(devices):
         drain, _, source = devices[letter][:3]
         wanted += [source, drain]
-    used = {column.net for column in columns if not column.bulk and not column.inner}
+    used = [column.net for column in columns if not column.bulk and not column.inner]
+
+    # a row whose every net has one column is reached on its strips and needs no strap
+    if all(used.count(net) == 1 for net in used):
+        return []
     return [net for net in dict.fromkeys(wanted) if net in used]
 
 
@@ -187,13 +191,17 @@ def row_shapes(tech, params):
     # diffusion, the first shape, which Block.active reads
     s.rect("Activ", 0, 0, g["width"], w)
 
-    # source/drain strips; bulk columns reach down to the dummy rail
+    # source/drain strips; bulk columns reach down to the dummy rail, and
+    # strips of a narrow row grow downwards to the Metal1 area rule
+    least = min(0, w - tech.snap_up(r["M1_d_um2"] * 1e6 / strip))
     for k, (x, column) in enumerate(zip(columns, nets)):
-        bottom = rail[0] if column.bulk else 0
+        bottom = rail[0] if column.bulk else least
         s.rect("Metal1", x - strip // 2, bottom, x + strip // 2, w)
         cut_array(tech, s, "Cont", x - contact // 2, r["Cnt_c"], x + contact // 2, w - r["Cnt_c"],
                   contact, r["Cnt_b"])
         s.pin(f"col{k}", "Metal1", x - strip // 2, bottom, x + strip // 2, w, net=column.net)
+        if not g["straps"] and not column.bulk and not column.inner:
+            s.pin(f"sd_{column.net}", "Metal1", x - strip // 2, bottom, x + strip // 2, w, net=column.net)
 
     # gate fingers: the first gate net has its bar above, the second below
     sides = {net: side for net, side in zip(g["gate_nets"], ("top", "bottom"))}

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# tests/test_memcell_layout.py  memcell floorplan, footprint and netlist
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from lawn_synapse import design
+from lawn_synapse.cells import memcell
+from lawn_synapse.tech.templates import SizeError
+
+
+def test_long_devices_split_into_gates_on_the_grid():
+    assert memcell.series(3000) == 1
+    assert memcell.series(10000) == 1
+    assert memcell.series(10005) == 3     # 2 gates would be 5002.5 nm
+    assert memcell.series(25000) == 4     # 3 gates would be 8333.3 nm
+    assert memcell.series(43000) == 5
+
+
+def test_clamp_group_footprint_by_hand():
+    # XCH, W 8 um by L 1 um, one gate alone on a row. The row is 2 x 0.15 um of
+    # contact edge plus one pitch of L + 2 Cnt.f + Cnt.a = 1.38 um, so 1.68 um
+    # wide; it runs from the poly end cap 0.18 um below the diffusion to the top
+    # of the gate bar 0.36 + 0.30 um above it, 8.84 um. The ring adds 0.5 um of
+    # clearance and 0.3 um of taps on each side, and its NWell 0.62 um more:
+    # (1.68 + 1.6 + 1.24) x (8.84 + 1.6 + 1.24) = 4.52 x 11.68 um.
+    found = memcell.footprint()
+    assert found["clamp"] == pytest.approx(4.52 * 11.68, abs=0.01)
+
+
+def test_every_device_is_placed_once():
+    devices = design.load()["memcell"]["devices"]
+    placed = [device for *_, lines in memcell.FLOORPLAN for line in lines for *_, letters in line
+              for device in letters.values()]
+    assert sorted(set(placed)) == sorted(memcell.CONNECTIONS)
+    assert set(devices) == set(memcell.CONNECTIONS)
+
+
+def test_row_of_unequal_units_is_refused(monkeypatch):
+    devices = {name: dict(size) for name, size in design.load()["memcell"]["devices"].items()}
+    devices["XPA"]["w"] = devices["XD1"]["w"] * 1.5
+    with pytest.raises(SizeError, match="row d1 holds devices of unequal units"):
+        memcell.rows_of(devices)
+
+
+def test_device_of_the_wrong_kind_for_its_group_is_refused():
+    devices = {name: dict(size) for name, size in design.load()["memcell"]["devices"].items()}
+    devices["XCH"]["kind"] = "n"
+    with pytest.raises(SizeError, match="XCH is not a pmos on Z"):
+        memcell.rows_of(devices)
+
+
+def test_drawn_devices_keep_the_gate_area_of_the_sizes():
+    # every series gate and parallel unit of a device adds back to its W x L
+    import re
+    devices = design.load()["memcell"]["devices"]
+    drawn = {}
+    for name in memcell.CONNECTIONS:
+        drawn[name] = 0.0
+    rows = memcell.rows_of(devices)
+    for group, (kind, bulk, lines) in rows.items():
+        for line in lines:
+            for row in line:
+                for letter, device in row["letters"].items():
+                    units = row["pattern"].count(letter)
+                    steps = row["devices"][letter][3]
+                    drawn[device] += units * steps * row["w"] * row["l"] / 1e6
+    for name, size in devices.items():
+        assert drawn[name] == pytest.approx(size["w"] * size["l"], rel=0.01), name
+    text = "\n".join(memcell.drawn_lines(devices))
+    assert len(re.findall(r"DUMMY", text)) == sum(row["pattern"].count("D") for *_, lines in rows.values()
+                                                   for line in lines for row in line)
