@@ -37,7 +37,7 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - The pair mismatch budget added to 2.2 to 2.4 %. A true 1.98 % fails on 43 % of 40-sample seed sets, because a 40-sample sigma spreads by about 11 %.
      - high
      - The pair is designed for 1.6 %, with per-cell sigma(Vos) of at most 4.5 mV and current-path matching of at most 0.6 %, from the kit's mismatch coefficients.
-     - sizing prints the pair sigma from the kit's coefficients (0.8 to 1.8 % by hand, which leaves out the bias chain), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. The first sizing gave 2.37 % at ss_hot on the schematic; the revision widened the input pair, the output mirrors and the gate-drive chain, and gives 1.61, 1.93 and 1.38 % (doc/schematic_results.md). Open: ss_hot is above the 1.6 % design target, and the gate area rose from 1,900 to 2,500 um2.
+     - sizing prints the pair sigma from the kit's coefficients (0.80 to 1.44 % by hand on the revised sizes), and benches/mc_pair.sp runs 40 samples at tt, ss_hot and ff_cold. The first sizing gave 2.37 % at ss_hot on the schematic; a first revision widened the input pair, the output mirrors and the gate-drive chain (1.61, 1.93 and 1.38 %), and a second one shortened the degeneration bridge and shrank the input pair, which gives 1.21, 1.40 and 1.06 % with 2,336 um2 of gate area (doc/schematic_results.md). sizing now prints the sigma of dG by device group; at ss_hot the loads and output mirrors give 0.85 % and the tails 0.59 % by hand.
    * - DR-5
      - Nothing fixed the sign of G. Swapped O+ and O- give -G and every ratio row still passes.
      - high
@@ -129,7 +129,7 @@ A review of the work items for steps 3 to 6 raised the five cases below before t
      - tests/test_matching.py, test_swapped_fingers_on_one_gate_net_are_found: a row drawn as DBDABDAD in place of DADBBDAD, with every active gate on IN, is read back in its drawn order and refused. The fault mirror_fingers_swapped in signoff/primitives.toml swaps the first A and B fingers of both test mirrors' mirror rows, and ``make check-geometry`` turns from pass to fail on it.
    * - PR-2
      - Area and mismatch pull against each other once the memcell is drawn.
-     - Open, and measured. The memcell is drawn from the primitives and is clean in DRC and LVS in one run outside CI, but it is 15,018 um2 against 4000 um2. Its groups alone, each in its ring, draw 9,471 um2 for 2,712 um2 of gate area, because a row adds about 1.3 um of gate bar and dummy rail to its height and the long devices are narrow. Mismatch on that extracted cell is 1.33, 1.63 and 1.08 % at tt, ss_hot and ff_cold. No sizing revision has been made yet.
+     - Mismatch is fixed on the schematic, and area is open. Shortening the degeneration bridge to 2 um by 25 um (G rises about 1.5 times) and the input pair to 26.4 um by 2.2 um brings mc_pair to 1.21, 1.40 and 1.06 % at tt, ss_hot and ff_cold with 2,336 um2 of gate area, and every schematic row stays met (doc/schematic_results.md). Moving area between groups at the same G was tried twice and missed at ss_hot or broke retention. The memcell is drawn from the primitives and was clean in DRC and LVS in one run outside CI on the earlier sizes, at 15,018 um2 against 4000 um2, with mismatch 1.33, 1.63 and 1.08 % on that extracted cell. Its groups alone draw 9,207 um2 on the revised sizes, because a row adds about 1.3 um of gate bar and dummy rail to its height and the long devices are narrow.
      - ``memcell.footprint()`` measures each group as drawn, and doc/memcell_layout.md gives the groups, the extracted run and its figures. tests/test_memcell_layout.py checks one group's footprint against a hand calculation. The area row stays open until the sizing shrinks the long devices.
    * - PR-3
      - New own rows could not stand open while unmet.

@@ -22,9 +22,21 @@ COX = 3.9 * 8.854e-12 / 7.4256e-9 * 1e-12   # F per um2, from the hv toxo
 OVERLAP = 0.064                     # um of gate overlap on each side (hv lov)
 RHIGH_SHEET = 1360.0                # ohm per square
 
-# mismatch coefficients of the architecture: Vt in V um, current factor in um
+# mismatch coefficients of the kit: Vt in V um, current factor in um, and the
+# width draw in um, which does not scale with area and so dominates narrow devices
 AVT = {"n": 7e-3, "p": 4.5e-3}
 ABETA = {"n": 0.005, "p": 0.004}
+DELTA_W = 3e-3
+
+# mismatch groups of the memcell
+GROUPS = (
+    ("input pair", ("XM1", "XM2")),
+    ("tails", ("XT1", "XT2")),
+    ("degeneration bridge", ("XRA", "XRB")),
+    ("gate drive", ("XLS", "XLC", "XLD", "XCTL")),
+    ("loads and output mirrors", ("XD1", "XD2", "XPA", "XPP", "XPN", "XPB", "XNA", "XNP", "XNB", "XNN")),
+    ("bias", ("XB0", "XB1", "XB2")),
+)
 
 # benches
 READ = 0.5            # V across the cell when G is read
@@ -102,16 +114,17 @@ def hold_capacitance(hold, corner):
     return cap["rows"] * cap["columns"] * per_unit * CAP_SCALE[corner.cap]
 
 
+def device_error(corner, device, current):
+    """Sigma of the relative drain current of one device at a fixed gate voltage."""
+    area = device["w"] * device["l"]
+    kind = device["kind"]
+    gm_over_id = corner.device[kind].gm_over_id(device["w"], device["l"], current)
+    return math.sqrt((ABETA[kind] ** 2 + (gm_over_id * AVT[kind]) ** 2) / area + (DELTA_W / device["w"]) ** 2)
+
+
 def mirror_error(corner, devices, names, current):
     """Sigma of the current ratio of matched devices carrying one current each."""
-    total = 0.0
-    for name in names:
-        device = devices[name]
-        area = device["w"] * device["l"]
-        kind = device["kind"]
-        gm_over_id = corner.device[kind].gm_over_id(device["w"], device["l"], current)
-        total += (ABETA[kind] ** 2 + (gm_over_id * AVT[kind]) ** 2) / area
-    return math.sqrt(total)
+    return math.sqrt(sum(device_error(corner, devices[name], current) ** 2 for name in names))
 
 
 def analyse(sizes, corner, pair_patch=False):
@@ -173,26 +186,26 @@ def analyse(sizes, corner, pair_patch=False):
     # each half, and the pair's gate voltages take their share of the voltage
     pair, half, ctl, shifter = d["XM1"], d["XRA"], d["XCTL"], d["XLS"]
 
-    def gate_drive(state, common):
+    def gate_drive(state, common, offset=0.0, tail=i0):
         i_ctl = n.current_at(ctl["w"], ctl["l"], state)
         i_shift = max(i_ctl * ratio(d, "XLC", "XLD"), 1e-13)
-        source = common - n.vgs_at(pair["w"], pair["l"], i0)
+        source = common - n.vgs_at(pair["w"], pair["l"], tail)
         for _ in range(3):
-            source = common - n.vgs_at(pair["w"], pair["l"], i0, vsb=source)
-        return source, source + p.vgs_at(shifter["w"], shifter["l"], i_shift), i_ctl
+            source = common - n.vgs_at(pair["w"], pair["l"], tail, vsb=source)
+        return source, source + p.vgs_at(shifter["w"], shifter["l"], i_shift) + offset, i_ctl
 
     def bridge(source, gate, across):
         forward = n.current_at(half["w"], half["l"], gate - source, vsb=source)
         reverse = n.current_at(half["w"], half["l"], gate - source - across / 2, vsb=source)
         return forward - reverse
 
-    def conductance(state, across=READ):
+    def conductance(state, across=READ, offset=0.0, tail=i0):
         """Terminal current over voltage, by bisection on the bridge current."""
-        source, gate, _ = gate_drive(state, vcm + across / 2)
-        low_current, high_current = 0.0, i0 * (1 - 1e-6)
+        source, gate, _ = gate_drive(state, vcm + across / 2, offset, tail)
+        low_current, high_current = 0.0, tail * (1 - 1e-6)
         for _ in range(60):
             current = (low_current + high_current) / 2
-            shift = n.vgs_at(pair["w"], pair["l"], i0 + current) - n.vgs_at(pair["w"], pair["l"], i0 - current)
+            shift = n.vgs_at(pair["w"], pair["l"], tail + current) - n.vgs_at(pair["w"], pair["l"], tail - current)
             if bridge(source, gate, max(across - shift, 0.0)) > current:
                 low_current = current
             else:
@@ -221,26 +234,14 @@ def analyse(sizes, corner, pair_patch=False):
     found["zero_cross_budget"] = ZERO_CROSS_GAIN * OFFSET_BUDGET / 1.0 * extreme / compression
 
     # mismatch of two cells at mid-window, read at +0.5 V
-    i_read = g_mid * READ
-    pair_area = pair["w"] * pair["l"]
-    patched = pair_area / 4 if pair_patch else pair_area
-    vos = AVT["n"] * math.sqrt(1 / pair_area + 1 / patched)
-    # tails, the two PMOS copies and the NMOS mirror that return I0 to P
-    paths = [["XT1", "XT2"], ["XD2", "XPP"], ["XD1", "XPA"], ["XNA", "XNP"]]
-    per_cell = (vos / READ) ** 2 + sum((i0 * mirror_error(corner, d, names, i0) / i_read) ** 2 for names in paths)
-
-    # the gate drive of the bridge: shifter and bridge thresholds, and the
-    # control current through XCTL and the XLD/XLC mirror
-    source, gate, i_ctl = gate_drive(middle, vcm + READ / 2)
-    i_shift = i_ctl * ratio(d, "XLC", "XLD")
-    sensitivity = (bridge(source, gate + 1e-3, READ / 2) / bridge(source, gate, READ / 2) - 1) / 1e-3
-    control = math.hypot(mirror_error(corner, d, ["XLD", "XLC"], i_ctl),
-                         mirror_error(corner, d, ["XCTL"], i_ctl))
-    drive = math.sqrt(AVT["p"] ** 2 / (shifter["w"] * shifter["l"]) + AVT["n"] ** 2 / (2 * half["w"] * half["l"])
-                      + (control / p.gm_over_id(shifter["w"], shifter["l"], i_shift)) ** 2)
-    per_cell += (sensitivity * drive) ** 2
-    found["offset_sigma"] = vos
-    found["pair_sigma"] = math.sqrt(2) * math.sqrt(per_cell)
+    i_ctl_mid = gate_drive(middle, vcm + READ / 2)[2]
+    found["mismatch"] = mismatch(corner, d, i0, ibias, i_ctl_mid, g_mid,
+                                 lambda **change: conductance(middle, **change) / g_mid - 1, pair_patch)
+    found["offset_sigma"] = READ * math.hypot(found["mismatch"]["XM1"], found["mismatch"]["XM2"])
+    found["pair_sigma"] = math.sqrt(2 * sum(share ** 2 for share in found["mismatch"].values()))
+    for group, names in GROUPS:
+        found[f"sigma {group}"] = math.sqrt(2 * sum(found["mismatch"][name] ** 2 for name in names))
+        found[f"area {group}"] = sum(d[name]["w"] * d[name]["l"] for name in names)
 
     # retention: leakage budget and the charge the inner switch injects as S falls
     window = high - low
@@ -253,3 +254,54 @@ def analyse(sizes, corner, pair_patch=False):
     found["injection_share"] = injection / window
     found["widening_to_fail"] = DRIFT_LIMIT / found["injection_share"]
     return found
+
+
+def mismatch(corner, d, i0, ibias, i_ctl, g_mid, change_of_g, pair_patch=False):
+    """{device: sigma of the relative G of one cell that its own draw gives}.
+
+    change_of_g(offset=V) is the relative change of G for a bridge gate
+    shifted by V, and change_of_g(tail=A) for a tail current of A."""
+    p = corner.device["p"]
+    i_read = g_mid * READ
+    step = 1e-3
+    per_volt = change_of_g(offset=step) / step
+    per_tail = change_of_g(tail=i0 * (1 + step)) / step
+    i_shift = i_ctl * ratio(d, "XLC", "XLD")
+    shifter = d["XLS"]
+    shifter_gm = p.gm_over_id(shifter["w"], shifter["l"], i_shift)
+    share = dict.fromkeys(d, 0.0)
+
+    # input pair: each threshold is an input offset on the 0.5 V read
+    for name in ("XM1", "XM2"):
+        area = d[name]["w"] * d[name]["l"] / (4 if pair_patch and name == "XM1" else 1)
+        share[name] = AVT["n"] / math.sqrt(area) / READ
+
+    # tails and the P-side current path: a branch current error reaches P
+    # whole and is weighed against the read current; the D1 side carries
+    # I0 + i_read / 2 and the D2 side I0 - i_read / 2
+    for name in ("XT1", "XT2"):
+        share[name] = device_error(corner, d[name], i0) * i0 / i_read
+    for names, current in ((("XD1", "XPA", "XNA", "XNP"), i0 + i_read / 2), (("XD2", "XPP"), i0 - i_read / 2)):
+        for name in names:
+            share[name] = device_error(corner, d[name], current) * current / i_read
+
+    # the bridge halves in series: a half's threshold moves half of the gate drive
+    for name in ("XRA", "XRB"):
+        half = d[name]
+        area = half["w"] * half["l"]
+        share[name] = 0.5 * math.sqrt((per_volt * AVT["n"]) ** 2 / area + ABETA["n"] ** 2 / area
+                                      + (DELTA_W / half["w"]) ** 2)
+
+    # gate drive: the shifter's threshold, and its bias current through its gm/Id
+    area = shifter["w"] * shifter["l"]
+    current_only = math.sqrt(ABETA["p"] ** 2 / area + (DELTA_W / shifter["w"]) ** 2)
+    share["XLS"] = per_volt * math.hypot(AVT["p"] / math.sqrt(area), current_only / shifter_gm)
+    share["XLC"] = per_volt * device_error(corner, d["XLC"], i_shift) / shifter_gm
+    share["XLD"] = per_volt * device_error(corner, d["XLD"], i_ctl) / shifter_gm
+    share["XCTL"] = per_volt * device_error(corner, d["XCTL"], i_ctl) / shifter_gm
+
+    # XB0 sets I0 of its own cell. XB1 and XB2 feed only the write stage and
+    # the follower, and XPN, XPB, XNB and XNN drive only N, which the mismatch
+    # bench holds at VCM, so these count nothing here.
+    share["XB0"] = abs(per_tail) * device_error(corner, d["XB0"], ibias)
+    return share

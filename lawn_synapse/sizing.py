@@ -25,13 +25,17 @@ MEMCELL = {
     "XB1": ("n", 0.4, 50.0),
     "XB2": ("p", 2.0, 2.0),
 
-    # transconductor: input pair, tails, split triode degeneration
-    "XM1": ("n", 36.0, 3.0),
-    "XM2": ("n", 36.0, 3.0),
+    # transconductor: input pair, tails, split triode degeneration. The
+    # bridge is short to raise G at mid-window about 1.5 times, so the branch
+    # current errors of the tails and mirrors weigh less against the read
+    # current. The input pair is smaller because its offset was a small
+    # share of dG.
+    "XM1": ("n", 26.4, 2.2),
+    "XM2": ("n", 26.4, 2.2),
     "XT1": ("n", 7.5, 32.0),
     "XT2": ("n", 7.5, 32.0),
-    "XRA": ("n", 2.0, 40.0),
-    "XRB": ("n", 2.0, 40.0),
+    "XRA": ("n", 2.0, 25.0),
+    "XRB": ("n", 2.0, 25.0),
 
     # degeneration gate drive, set by the state through XCTL
     "XLS": ("p", 4.0, 40.0),
@@ -39,7 +43,9 @@ MEMCELL = {
     "XLD": ("p", 4.0, 32.0),
     "XCTL": ("n", 1.4, 80.0),
 
-    # loads and output mirrors back to P and N
+    # loads and output mirrors back to P and N. They must not grow: their
+    # gates load D1, D2 and A, and the retention bench reads G 1.9 us after
+    # a 1 V step, so a slower mirror reads as drift.
     "XD1": ("p", 4.9, 18.0),
     "XD2": ("p", 4.9, 18.0),
     "XPP": ("p", 4.9, 18.0),
@@ -77,6 +83,7 @@ MEMCELL = {
 }
 
 IBIAS_UA = 1.0
+AREA_LIMIT = 4000.0
 VCM = 1.65
 
 
@@ -184,6 +191,21 @@ def report(found):
     return "\n".join(lines)
 
 
+def breakdown(found):
+    """Sigma of dG between two cells that each device group gives, with its gate area."""
+    corners = list(found)
+    first = found[corners[0]]
+    lines = [f"{'sigma of dG by device group (%)':34s}{'area um2':>10s}" + "".join(f"{name:>10s}" for name in corners)]
+    for group, _ in analysis.GROUPS:
+        cells = "".join(f"{found[name][f'sigma {group}'] * 100:10.3g}" for name in corners)
+        lines.append(f"{group:34s}{first[f'area {group}']:10.0f}{cells}")
+    rest = first["gate_area"] - sum(first[f"area {group}"] for group, _ in analysis.GROUPS)
+    lines.append(f"{'write, follower, clamps, inverter':34s}{rest:10.0f}" + "".join(f"{0:10.3g}" for _ in corners))
+    cells = "".join(f"{found[name]['pair_sigma'] * 100:10.3g}" for name in corners)
+    lines.append(f"{'every device':34s}{first['gate_area']:10.0f}{cells}")
+    return "\n".join(lines)
+
+
 def bench_parameters(found):
     """Bias, VCM, the nominal mid-window state and the time from the low end to it (typical corner)."""
     typical = found["tt"]
@@ -197,6 +219,19 @@ def bench_parameters(found):
             f".param tmid = {time * 1e3:.3f}m\n")
 
 
+def footprint_report(table):
+    """Each floorplan group drawn by the primitives in its ring, against the area row."""
+    from .cells import memcell
+    devices = table["memcell"]["devices"]
+    found = memcell.footprint(devices)
+    lines = [f"{'footprint of the drawn groups':44s}{'um2':>10s}"]
+    lines += [f"{group:44s}{area:10.0f}" for group, area in found.items()]
+    total = sum(found.values())
+    lines.append(f"{'sum, before packing and wiring':44s}{total:10.0f}")
+    lines.append(f"{'met ' if total <= AREA_LIMIT else 'MISS'} footprint at most the {AREA_LIMIT:g} um2 of the area row")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write design/sizes.json and print the hand analysis.")
     parser.add_argument("--out", default=str(SIZES))
@@ -205,8 +240,12 @@ def main(argv=None):
     found = predictions()
     print(report(found))
     print()
+    print(breakdown(found))
+    print()
     for text, corner, value, bound, met in checks(found):
         print(f"{'met ' if met else 'MISS'} {text:60s} {value:10.4g} at {corner} (bound {bound:g})")
+    print()
+    print(footprint_report(sizes()))
     if args.print_only:
         return 0
     Path(args.out).write_text(json.dumps(sizes(), indent=2) + "\n")

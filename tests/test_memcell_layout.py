@@ -15,6 +15,8 @@ def test_long_devices_split_into_gates_on_the_grid():
     assert memcell.series(10005) == 3     # 2 gates would be 5002.5 nm
     assert memcell.series(25000) == 4     # 3 gates would be 8333.3 nm
     assert memcell.series(43000) == 5
+    with pytest.raises(SizeError, match="splits into no gates"):
+        memcell.series(61675)
 
 
 def test_clamp_group_footprint_by_hand():
@@ -70,3 +72,12 @@ def test_drawn_devices_keep_the_gate_area_of_the_sizes():
     text = "\n".join(memcell.drawn_lines(devices))
     assert len(re.findall(r"DUMMY", text)) == sum(row["pattern"].count("D") for *_, lines in rows.values()
                                                    for line in lines for row in line)
+
+
+@pytest.mark.parametrize("areas, verdict", [((3000.0, 1000.0), "met "), ((3000.0, 1000.5), "MISS"),
+                                            ((1000.5, 3000.0), "MISS")])
+def test_footprint_report_against_the_area_row(monkeypatch, areas, verdict):
+    from lawn_synapse import sizing
+    monkeypatch.setattr(memcell, "footprint", lambda devices: dict(zip(("a", "b"), areas)))
+    text = sizing.footprint_report(sizing.sizes())
+    assert text.splitlines()[-1].startswith(verdict)

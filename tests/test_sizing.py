@@ -58,11 +58,41 @@ def test_pair_offset_from_the_kit_coefficient(devices):
     corner = analysis.Corner("tt", devices)
     plain = analysis.analyse(table, corner)
     patched = analysis.analyse(table, corner, pair_patch=True)
-    # input devices of 36 um by 3 um: 108 um2, a quarter of it when patched
-    assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 108), rel=1e-9)
-    assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 108 + 4 / 108), rel=1e-9)
-    assert plain["offset_sigma"] == pytest.approx(0.953e-3, rel=1e-3)
+    # input devices of 26.4 um by 2.2 um: 58.08 um2, a quarter of it when patched
+    assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 58.08), rel=1e-9)
+    assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 58.08 + 4 / 58.08), rel=1e-9)
+    assert plain["offset_sigma"] == pytest.approx(1.299e-3, rel=1e-3)
     assert patched["pair_sigma"] > plain["pair_sigma"]
+
+
+def test_mismatch_groups_by_hand(typical, devices):
+    corner = analysis.Corner("tt", devices)
+    # input pair: two offsets of 7 mV / sqrt(58.08 um2) on the 0.5 V read, in
+    # each of two cells: 2 x 0.9185 mV / 0.5 V = 0.367 %
+    assert typical["sigma input pair"] == pytest.approx(2 * 7e-3 / math.sqrt(58.08) / 0.5, rel=1e-9)
+    assert typical["sigma input pair"] == pytest.approx(3.674e-3, rel=1e-3)
+    # tails 7.5 um by 32 um at I0, against the read current G(mid) x 0.5 V
+    gm = corner.device["n"].gm_over_id(7.5, 32.0, typical["i0"])
+    error = math.sqrt((0.005 ** 2 + (gm * 7e-3) ** 2) / 240 + (3e-3 / 7.5) ** 2)
+    hand = 2 * error * typical["i0"] / (typical["g_mid"] * 0.5)
+    assert typical["sigma tails"] == pytest.approx(hand, rel=1e-9)
+    # the groups add in squares to the pair sigma, and leave out only the
+    # write stage, follower, clamps and inverter: XW1, XW2 and XCH at 8 um2,
+    # twelve devices at 4 um2, XCL at 2 um2 and 2 x 0.36 um2, so 74.72 um2
+    total = math.sqrt(sum(typical[f"sigma {group}"] ** 2 for group, _ in analysis.GROUPS))
+    assert total == pytest.approx(typical["pair_sigma"], rel=1e-9)
+    grouped = sum(typical[f"area {group}"] for group, _ in analysis.GROUPS)
+    assert typical["gate_area"] - grouped == pytest.approx(3 * 8 + 12 * 4 + 2 + 2 * 0.36, abs=1e-9)
+
+
+def test_mismatch_grows_as_the_read_current_falls(devices):
+    # the same sizes read at ss_hot, where G(mid) is lower, must give more
+    table = sizing.sizes()
+    typical = analysis.analyse(table, analysis.Corner("tt", devices))
+    slow = analysis.analyse(table, analysis.Corner("ss_hot", devices))
+    assert slow["g_mid"] < typical["g_mid"]
+    assert slow["sigma tails"] > typical["sigma tails"]
+    assert slow["sigma loads and output mirrors"] > typical["sigma loads and output mirrors"]
 
 
 def test_conductance_rises_with_the_state(typical):
@@ -107,7 +137,8 @@ def test_mirror_error_hand_value(devices):
     corner.device["n"] = exponential()
     table = {"a": {"kind": "n", "w": 4.0, "l": 4.0}, "b": {"kind": "n", "w": 4.0, "l": 4.0}}
     gm = 1 / (1.5 * corner.device["n"].ut)
-    hand = math.sqrt(2 * (0.005 ** 2 + (gm * 7e-3) ** 2) / 16)
+    # each 4 um by 4 um device adds (Abeta^2 + (gm/Id Avt)^2) / 16 um2 and (3 nm / 4 um)^2
+    hand = math.sqrt(2 * ((0.005 ** 2 + (gm * 7e-3) ** 2) / 16 + (3e-3 / 4) ** 2))
     assert analysis.mirror_error(corner, table, ["a", "b"], 1e-9) == pytest.approx(hand, rel=1e-3)
 
 

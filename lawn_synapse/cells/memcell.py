@@ -111,10 +111,12 @@ def nm(um):
 
 def series(length):
     """Gates in series for a length in nm: the fewest of at most LONGEST, each on the grid."""
-    steps = max(1, math.ceil(length / LONGEST))
-    while length % (5 * steps):
-        steps += 1
-    return steps
+    least = max(1, math.ceil(length / LONGEST))
+    for steps in range(least, 2 * least + 1):
+        if not length % (5 * steps):
+            return steps
+    raise SizeError(f"L of {length} nm splits into no gates of at most {LONGEST} nm on the grid; "
+                    f"round it to a multiple of {5 * least} nm")
 
 
 def rows_of(devices):

@@ -8,9 +8,9 @@ The groups are listed below with their drawn area, ring and wells included, as `
 
 | group | devices | bulk | gate area (um2) | drawn area (um2) |
 |---|---|---|---|---|
-| pair | XM1, XM2 in four islands, cross-coupled | VSS | 432 | 710 |
+| pair | XM1, XM2 in four islands, cross-coupled | VSS | 116 | 446 |
 | bias | XT1 and XT2 (ABBA), XB0, XB1 | VSS | 600 | 2,013 |
-| bridge | XRA and XRB, XCTL | VSS | 272 | 933 |
+| bridge | XRA and XRB, XCTL | VSS | 212 | 933 |
 | sink | XNA and XNP (ABBA), XNB and XNN | VSS | 516 | 1,876 |
 | write_n | XWE1 and XWC, XWE2 and XWS, XFL1 and XFL2, XCL, XINN | VSS | 26 | 303 |
 | load | XD1 and XPA (ABBA), XD2 and XPP (ABBA), XPN and XPB | VDD | 397 | 1,488 |
@@ -19,13 +19,13 @@ The groups are listed below with their drawn area, ring and wells included, as `
 | write_p | XB2 and XFT, XF1 and XF2, XW1 and XW2, XWD and XWU, XWT, XINP | VDD | 44 | 445 |
 | clamp | XCH in its own well | Z | 8 | 53 |
 | switches | holdcore's S1, S3, S4 and S2 | VSS, VDD | | 168 |
-| total | | | 2,712 | 9,471 |
+| total | | | 2,336 | 9,207 |
 
-The sum of the groups is the least area of the cell before packing and wiring. The drawn cell is 15,018 um2, 3.75 times the 4000 um2 of the area row. The long devices cost most: a row adds about 1.3 um of gate bar and dummy rail to its height whatever its W, and each ring adds 1.6 um to each side of its group, so a device of W 2 um to 4 um by L 30 um to 80 um draws three to four times its gate area. The cell cannot fit its area row with these sizes, and the sizing must shrink the long devices before the layout is drawn again.
+The sum of the groups is the least area of the cell before packing and wiring, and `python -m lawn_synapse.sizing` prints it against the area row. The drawn cell spans about 14,060 um2 on these sizes (its extent with wells and implants, as the generator measures it). On the earlier sizes (input pair 36 um by 3 um, bridge devices 2 um by 40 um) the groups drew 9,471 um2 and signoff measured the cell at 15,018 um2, 3.75 times the 4000 um2 of the area row. The long devices cost most: a row adds about 1.3 um of gate bar and dummy rail to its height whatever its W, and each ring adds 1.6 um to each side of its group, so a device of W 2 um to 4 um by L 30 um to 80 um draws three to four times its gate area. The cell cannot fit its area row with these sizes, and the sizing must shrink the long devices before the layout is drawn again.
 
 ## 2. Checks
 
-The drawn cell was run through `signoff run signoff/memcell.toml` once, outside CI, with the cell's layout and `parasitics = "rc"` in a working copy of that file (signoff 1.6c, 2026-12-23, four cores). In that run netlists/memcell.spice held the devices of `memcell.drawn_lines()`. It was clean in DRC and LVS (189 devices and 7 ports match) and its extraction carried 1,152 fF and 1,319 resistors of wiring. `make check-layout` is clean on it, and CI builds it and runs that check on every commit. signoff/memcell.toml still holds the specification to the schematic, because the cell does not fit and its extracted benches overrun the CI budget (section 3).
+The drawn cell was run through `signoff run signoff/memcell.toml` once, outside CI and on the earlier sizes, with the cell's layout and `parasitics = "rc"` in a working copy of that file (signoff 1.6c, 2026-12-23, four cores). In that run netlists/memcell.spice held the devices of `memcell.drawn_lines()`. It was clean in DRC and LVS (189 devices and 7 ports match) and its extraction carried 1,152 fF and 1,319 resistors of wiring. `make check-layout` is clean on it, and CI builds it and runs that check on every commit. signoff/memcell.toml still holds the specification to the schematic, because the cell does not fit and its extracted benches overrun the CI budget (section 3).
 
 The rows of that run are listed below. A row marked as aborted had runs that ngspice stopped with a time step too small at the bias node (IBIAS, the node ib of the benches) on the extracted netlist.
 

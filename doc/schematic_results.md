@@ -13,16 +13,16 @@ hand analysis has one.
 
 | row | limit | tt | ss_hot | ff_cold | sf_hot | fs_cold | hand | status |
 |---|---|---|---|---|---|---|---|---|
-| gmax_gmin | at least 4 ratio | 20.75 | 14.86 | 27.8 | 17.58 | 22.63 | 14.1 at ss_hot (Gmax/Gmin) | met |
-| gmin | at least 0.01 uS | 0.1869 | 0.1585 | 0.213 | 0.1271 | 0.263 | 0.156 at sf_hot (G at the low end) | met |
-| zero_cross | at most 2 % | 0.1001 | 0.1009 | 0.1105 | 0.0964 | 0.1097 | 5.07 at sf_hot (share at 10 mV offset) | met |
-| retention | at most 2 % | 0.8821 | 0.5195 | 0.8957 | 0.8069 | 0.7794 | 0.055 at sf_hot (inner switch injection only) | met |
-| mismatch | at most 2 % | 1.609 | 1.926 | 1.376 | not asked | not asked | 1.49 at ss_hot (pair sigma, bias chain left out) | met |
-| supply | at most 50 uA | 13.82 | 12.5 | 16.08 | 12.47 | 16.27 | 16.7 at fs_cold (at the high end) | met |
+| gmax_gmin | at least 4 ratio | 18.49 | 14.32 | 18.13 | 17.16 | 14.61 | 11.6 at fs_cold (Gmax/Gmin) | met |
+| gmin | at least 0.01 uS | 0.2941 | 0.2485 | 0.3355 | 0.198 | 0.4159 | 0.249 at sf_hot (G at the low end) | met |
+| zero_cross | at most 2 % | 0.1565 | 0.1382 | 0.2086 | 0.1316 | 0.2159 | 4.79 at sf_hot (share at 10 mV offset) | met |
+| retention | at most 2 % | 0.6184 | 0.584 | 0.7374 | 0.6929 | 0.6848 | 0.055 at sf_hot (inner switch injection only) | met |
+| mismatch | at most 2 % | 1.212 | 1.396 | 1.061 | not asked | not asked | 1.24 at ss_hot (pair sigma, bias chain left out) | met |
+| supply | at most 50 uA | 13.83 | 12.55 | 16.08 | 12.47 | 16.26 | 16.7 at fs_cold (at the high end) | met |
 | area | at most 4000 um2 | not run | not run | not run | not run | not run |  | not measured |
-| lobe_fall | at least 1.1 ratio | 1.441 | 1.427 | 1.419 | 1.417 | 1.462 |  | met |
-| steps_inc | at least 16 pulses | 121 | 119 | 106 | 100 | 121 | 64 at sf_hot (0.8 x window over one step) | met |
-| steps_dec | at least 16 pulses | 84 | 84 | 75 | 68 | 88 | 64 at sf_hot (0.8 x window over one step) | met |
+| lobe_fall | at least 1.1 ratio | 1.481 | 1.397 | 1.558 | 1.431 | 1.585 |  | met |
+| steps_inc | at least 16 pulses | 116 | 118 | 79 | 99 | 88 | 64 at sf_hot (0.8 x window over one step) | met |
+| steps_dec | at least 16 pulses | 81 | 83 | 52 | 67 | 60 | 64 at sf_hot (0.8 x window over one step) | met |
 | va_track | at most 5 % | not run | not asked | not asked | not asked | not asked |  | not measured |
 | array_wrong | at most 0 cells | 0 | 0 | 0 | 0 | 0 |  | met |
-| array_disturb | at most 2 % | 0.0003769 | 0.0005338 | 0.002642 | 0.0002779 | 0.001718 |  | met |
+| array_disturb | at most 2 % | 0.0004161 | 0.0009535 | 0.0446 | 0.0004272 | 0.04404 |  | met |
