@@ -5,6 +5,7 @@
 from .. import design
 from ..primitives import Block, cmim_array, guard, hv_row, tgate
 from ..primitives.block import union
+from ..primitives.cmim import TOP_STRAP, array_size, tab_x, top_plate_tab
 from ..tech.templates import tap_width
 
 PORTS = "Z M H F S SB VDD VSS"
@@ -134,8 +135,7 @@ def holdcore():
 
     # hold capacitor over the switches, its bottom plate on VSS
     cap = s["cap"]
-    width = cap["columns"] * (cap["unit"] + 1800) - 1800
-    height = cap["rows"] * (cap["unit"] + 1800) - 1800
+    width, height = array_size(cap["rows"], cap["columns"], cap["unit"])
     centre = (devices[0][0] + devices[1][0]) // 2
     origin = (tech.snap(centre - width / 2), tech.snap(devices[0][1] - 600 + tech.rules["Mim_c"]))
     plates = cmim_array(block, cap["rows"], cap["columns"], cap["unit"], origin)
@@ -146,12 +146,10 @@ def holdcore():
 
     # hold node: a TopMetal1 tab past the bottom plate down to the H bus
     bottom_right = plates["bottom"][1][0]
-    unit = next(u for u in plates["units"] if u[0][1] <= bus_y["H"] - 820 and u[1][1] >= bus_y["H"] + 820
+    unit = next(u for u in plates["units"] if u[0][1] <= bus_y["H"] - TOP_STRAP // 2 and u[1][1] >= bus_y["H"] + TOP_STRAP // 2
                 and u[1][0] == plates["top"][1][0])
-    pad_x = tech.snap(bottom_right + tech.rules["Mn_b"] + 310)
-    block.rect("TopMetal1", unit[1][0] - 10, bus_y["H"] - 820, pad_x + 820, bus_y["H"] + 820)
-    block.via("Metal5", "TopMetal1", pad_x, bus_y["H"], area=False)
-    block.via("Metal4", "Metal5", pad_x, bus_y["H"], area=False)
+    pad_x = tab_x(block, bottom_right)
+    top_plate_tab(block, unit, pad_x, bus_y["H"])
     spans["H"] = (spans["H"][0], pad_x)
 
     # buses, labelled at their left ends

@@ -7,11 +7,13 @@ import math
 from .. import design
 from ..primitives import Block, cmim_array, guard, hv_row, tgate
 from ..primitives.block import union
+from ..primitives.cmim import array_size, tab_x, top_plate_tab
 from ..primitives.groups import ringed_rows, terminals
 from ..primitives.mos import row_netlist
 from ..primitives.router import Router
-from ..tech.templates import SizeError
+from ..tech.templates import SizeError, tap_width
 from . import holdcore
+from .holdcore import nm
 
 PORTS = "P N S VCM VDD VSS IBIAS"
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
@@ -105,10 +107,6 @@ GROUP_GAP = 1300     # NWell of a ring (NW.e1) and the next ring's taps (NW.f1)
 LIFT = 250           # under the 0.5 um between a strap and its ring, less M1.b
 
 
-def nm(um):
-    return int(round(um * 1000 / 5)) * 5
-
-
 def series(length):
     """Gates in series for a length in nm: the fewest of at most LONGEST, each on the grid."""
     least = max(1, math.ceil(length / LONGEST))
@@ -196,7 +194,7 @@ def drawn_lines(devices=None):
 def inside(block, ring):
     """The x range within a ring's opening that a gate strap may be lengthened over."""
     (x0, y0), (x1, y1) = block.box(ring)
-    band = block.tech.rules["Cnt_a"] + 2 * block.tech.rules["Cnt_c"]
+    band = tap_width(block.tech)
     return ((x0 + band + 300, y0), (x1 - band - 300, y1))
 
 
@@ -280,7 +278,7 @@ def memcell():
     switches(scratch, (0, 0))
     boxes["switches"] = scratch.extent()
     cap = holdcore.sizes()["cap"]
-    cap_width = cap["columns"] * (cap["unit"] + 1800) - 1800
+    cap_width, cap_height = array_size(cap["rows"], cap["columns"], cap["unit"])
     areas = sum((x1 - x0) * (y1 - y0) for (x0, y0), (x1, y1) in boxes.values())
     widest = max(x1 - x0 for (x0, _), (x1, _) in boxes.values())
     corners = pack(boxes, max(cap_width, widest, int(math.sqrt(1.3 * areas))))
@@ -305,20 +303,16 @@ def memcell():
     # hold capacitor over the rows, bottom plate on VSS; the hold node leaves
     # through a TopMetal1 tab past the bottom plate, and both buses run on
     # tracks of their own to the vias up to the plates
-    height = cap["rows"] * (cap["unit"] + 1800) - 1800
     middle = (devices_box[0] + devices_box[1]) // 2
-    origin = (tech.snap(middle[0] - cap_width / 2), tech.snap(middle[1] - height / 2))
-    enclosure = tech.rules["Mim_c"]
-    tab_x = tech.snap(origin[0] + cap_width + enclosure + tech.rules["Mn_b"] + 310)
+    origin = (tech.snap(middle[0] - cap_width / 2), tech.snap(middle[1] - cap_height / 2))
+    pad_x = tab_x(block, origin[0] + cap_width + tech.rules["Mim_c"])
     tab_y = (origin[1] + cap["unit"] // 2) // 500 * 500
     plate_x, plate_y = tech.snap(origin[0] + cap["unit"] // 2), tab_y + 1000
-    buses = router.route(fixed={"hold": tab_y, "VSS": plate_y}, reach={"hold": [tab_x], "VSS": [plate_x]})
+    buses = router.route(fixed={"hold": tab_y, "VSS": plate_y}, reach={"hold": [pad_x], "VSS": [plate_x]})
 
     plates = cmim_array(block, cap["rows"], cap["columns"], cap["unit"], origin)
     unit = next(u for u in plates["units"] if u[1][0] == plates["top"][1][0] and u[0][1] == origin[1])
-    block.rect("TopMetal1", unit[1][0] - 10, tab_y - 820, tab_x + 820, tab_y + 820)
-    block.via("Metal5", "TopMetal1", tab_x, tab_y, area=False)
-    block.via("Metal4", "Metal5", tab_x, tab_y, area=False)
+    top_plate_tab(block, unit, pad_x, tab_y)
     block.via("Metal4", "Metal5", plate_x, plate_y, area=False)
 
     # ports, labelled at the left end of their buses

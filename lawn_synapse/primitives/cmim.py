@@ -11,6 +11,7 @@ TOP_STRAP = 1640
 BOTTOM_STRAP = 1000
 CUT_PITCH = 1260
 SLIT_FREE = 29000
+TAB_REACH = 310      # the tab's Metal5 pad clears the bottom plate (Mn.b)
 
 
 def unit_cuts(block, x0, y0, size):
@@ -66,3 +67,20 @@ def cmim_array(block, rows, columns, unit, origin=(0, 0)):
     top = ((x, y), (x + columns * pitch - UNIT_GAP, y + rows * pitch - UNIT_GAP))
     bottom = ((top[0][0] - enclosure, top[0][1] - enclosure), (top[1][0] + enclosure, top[1][1] + enclosure))
     return {"units": units, "top": top, "bottom": bottom, "unit": unit}
+
+
+def array_size(rows, columns, unit):
+    """Width and height of the top plates of a unit array, in nm."""
+    return columns * (unit + UNIT_GAP) - UNIT_GAP, rows * (unit + UNIT_GAP) - UNIT_GAP
+
+
+def tab_x(block, bottom_right):
+    """Where a via to the top plate lands, just past the bottom plate's right edge."""
+    return block.tech.snap(bottom_right + block.tech.rules["Mn_b"] + TAB_REACH)
+
+
+def top_plate_tab(block, unit, x, y):
+    """A TopMetal1 tab from a unit's right edge to a stack down to Metal4 at x, y."""
+    block.rect("TopMetal1", unit[1][0] - 10, y - TOP_STRAP // 2, x + TOP_STRAP // 2, y + TOP_STRAP // 2)
+    block.via("Metal5", "TopMetal1", x, y, area=False)
+    block.via("Metal4", "Metal5", x, y, area=False)

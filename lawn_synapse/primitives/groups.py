@@ -12,6 +12,13 @@ IMPLANT = 400
 JOG_CLEAR = 460      # a jog's via pad stays Mn.b clear of the next strip's pad
 
 
+def pmos_implant(block, names):
+    """One pSD over several pmos rows, since the gaps between them are under pSD.b."""
+    actives = union([block.active(name) for name in names])
+    cores = union([block.box(name) for name in names])
+    block.rect("pSD", actives[0][0] - IMPLANT, cores[0][1] - 70, actives[1][0] + IMPLANT, cores[1][1] + 70)
+
+
 def ringed_rows(block, prefix, kind, bulk, lines, origin=(0, 0)):
     """Lines of device rows, bottom line first, each line left to right, in a ring of the bulk's taps.
 
@@ -32,11 +39,8 @@ def ringed_rows(block, prefix, kind, bulk, lines, origin=(0, 0)):
             x = block.box(name)[1][0] + ROW_GAP
         y = tech.snap(y + height + ROW_GAP)
 
-    # one implant over every pmos row, since the gaps between them are under pSD.b
     if kind == "p":
-        actives = union([block.active(name) for name in names])
-        cores = union([block.box(name) for name in names])
-        block.rect("pSD", actives[0][0] - IMPLANT, cores[0][1] - 70, actives[1][0] + IMPLANT, cores[1][1] + 70)
+        pmos_implant(block, names)
     ring = guard(block, f"{prefix}_ring", "p" if kind == "n" else "n", names, net=bulk)
     return names, ring.name
 

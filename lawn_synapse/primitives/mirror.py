@@ -2,8 +2,9 @@
 # primitives/mirror.py  cascoded current mirrors, nmos and pmos
 # ----------------------------------------------------------------------------
 
-from ..tech.templates import SizeError
+from ..tech.templates import SizeError, tap_width
 from .block import union
+from .groups import pmos_implant
 from .mos import device_row, row_core, row_netlist, row_params
 from .rings import guard
 
@@ -40,7 +41,7 @@ def to_ring(block, pin, ring, side):
     """A Metal1 rail run sideways into the tap ring."""
     (x0, y0), (x1, y1) = pin
     (rx0, _), (rx1, _) = block.box(ring)
-    width = block.tech.rules["Cnt_a"] + 2 * block.tech.rules["Cnt_c"]
+    width = tap_width(block.tech)
     if side == "left":
         block.rect("Metal1", rx0 + width // 2, y0, x0 + 10, y1)
     else:
@@ -61,12 +62,8 @@ def cascoded_mirror(block, prefix, kind, w, l, lc, pattern, origin=(0, 0)):
     high = device_row(block, f"{prefix}_c", kind, w, lc, pattern, cascode, rail, active=(x, tech.snap(rise)))
     rows = union([block.box(low.name), block.box(high.name)])
 
-    # one implant over both pmos rows, since the gap between them is under pSD.b
     if kind == "p":
-        implant = 400
-        (ax0, ay0), _ = block.active(low.name)
-        _, (bx1, by1) = block.active(high.name)
-        block.rect("pSD", ax0 - implant, ay0 - implant, bx1 + implant, by1 + implant)
+        pmos_implant(block, [low.name, high.name])
 
     # risers beside the rows, one for each net that joins them
     half = tech.rules["Mn_a"] // 2
@@ -97,7 +94,7 @@ def cascoded_mirror(block, prefix, kind, w, l, lc, pattern, origin=(0, 0)):
     ring = guard(block, f"{prefix}_ring", "p" if kind == "n" else "n", [low.name, high.name], boxes=[channel],
                  net=rail)
     (rx0, ry0), (rx1, ry1) = block.box(ring.name)
-    band = tech.rules["Cnt_a"] + 2 * tech.rules["Cnt_c"]
+    band = tap_width(tech)
     (sx0, sy0), (sx1, sy1) = block.pin_box(low.name, f"sd_{rail}")
     sy = (sy0 + sy1) // 2
     block.wire("Metal2", [(sx1 - half, sy), (rx1 - band // 2, sy)], 2 * half)

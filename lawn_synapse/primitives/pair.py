@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from ..tech.templates import SizeError
-from .mirror import to_ring
+from .mirror import rail_of, to_ring
 from .mos import device_row, row_netlist
 from .rings import guard
 
@@ -15,7 +15,7 @@ def pair_devices(pattern):
 
 
 def netlist(prefix, kind, w, l, pattern):
-    bulk = {"n": "VSS", "p": "VDD"}[kind]
+    bulk = rail_of(kind)
     return row_netlist(prefix, kind, w, l, pattern, pair_devices(pattern), bulk)
 
 
@@ -24,7 +24,7 @@ def cc_pair(block, prefix, kind, w, l, pattern, origin=(0, 0)):
 
     The gate of A is strapped above the row and the gate of B below it.
     Returns the boxes of DA, DB, GA, GB, TAIL and the bulk's ring."""
-    bulk = {"n": "VSS", "p": "VDD"}[kind]
+    bulk = rail_of(kind)
     row = device_row(block, f"{prefix}_row", kind, w, l, pattern, pair_devices(pattern), bulk,
                      active=origin)
     ring = guard(block, f"{prefix}_ring", "p" if kind == "n" else "n", [row.name], net=bulk)

@@ -8,7 +8,7 @@ from collections import namedtuple
 import numpy as np
 from laygo2.object.template import UserDefinedTemplate
 
-from .templates import Shapes, SizeError, cut_array, mos_geometry
+from .templates import Shapes, SizeError, cut_array, mos_geometry, wells
 
 DUMMY = "D"
 
@@ -259,17 +259,7 @@ def row_shapes(tech, params):
         s.rect("Metal2", x0, y - r["Mn_a"] // 2, x1, y + r["Mn_a"] // 2)
         s.pin(f"sd_{net}", "Metal2", x0, y - r["Mn_a"] // 2, x1, y + r["Mn_a"] // 2, net=net)
 
-    # implants, well and thick oxide around the row
-    bbox = s.bbox()
-    oxide = max(r["TGO_a"], r["TGO_c"])
-    s.rect("ThickGateOx", bbox[0][0] - oxide, bbox[0][1] - oxide, bbox[1][0] + oxide, bbox[1][1] + oxide)
-    if g["kind"] == "p":
-        implant = 400  # pSD.i1, enclosure of a thick-oxide PFET gate
-        poly = s.bbox(("GatPoly",))
-        s.rect("pSD", min(-implant, poly[0][0] - r["Cnt_d"]), min(-implant, poly[0][1] - r["Cnt_d"]),
-               max(g["width"] + implant, poly[1][0] + r["Cnt_d"]), max(w + implant, poly[1][1] + r["Cnt_d"]))
-        well = r["NW_c1"]
-        s.rect("NWell", -well, bbox[0][1] - well, g["width"] + well, bbox[1][1] + well)
+    wells(tech, s, g["kind"], g["width"], w)
     g["gate_x"] = gate_x
     return s, g
 

@@ -164,18 +164,23 @@ def mos_shapes(tech, params):
             s.rect("Metal1", outer - strip // 2, tie_low, outer + strip // 2, w)
             s.pin(f"b{side}", "Metal1", left - half, tie_low, right + half, tie_high)
 
-    # implants, well and thick oxide around the row
+    wells(tech, s, g["kind"], g["width"], w)
+    return s, g
+
+
+def wells(tech, s, kind, width, w):
+    """Thick oxide around a row of diffusion width by w, and pSD and NWell for a pmos row."""
+    r = tech.rules
     bbox = s.bbox()
     oxide = max(r["TGO_a"], r["TGO_c"])
     s.rect("ThickGateOx", bbox[0][0] - oxide, bbox[0][1] - oxide, bbox[1][0] + oxide, bbox[1][1] + oxide)
-    if g["kind"] == "p":
+    if kind == "p":
         implant = 400  # pSD.i1, enclosure of a thick-oxide PFET gate
         poly = s.bbox(("GatPoly",))
         s.rect("pSD", min(-implant, poly[0][0] - r["Cnt_d"]), min(-implant, poly[0][1] - r["Cnt_d"]),
-               max(g["width"] + implant, poly[1][0] + r["Cnt_d"]), max(w + implant, poly[1][1] + r["Cnt_d"]))
+               max(width + implant, poly[1][0] + r["Cnt_d"]), max(w + implant, poly[1][1] + r["Cnt_d"]))
         well = r["NW_c1"]
-        s.rect("NWell", -well, bbox[0][1] - well, g["width"] + well, bbox[1][1] + well)
-    return s, g
+        s.rect("NWell", -well, bbox[0][1] - well, width + well, bbox[1][1] + well)
 
 
 def hv_mos(tech):
