@@ -19,6 +19,27 @@ def test_long_devices_split_into_gates_on_the_grid():
         memcell.series(61675)
 
 
+def test_inner_switch_folds_into_fingers_of_at_most_1_um():
+    assert memcell.switch_fingers(500) == 1
+    assert memcell.switch_fingers(1000) == 1
+    assert memcell.switch_fingers(1010) == 2
+    assert memcell.switch_fingers(30000) == 30
+    assert memcell.switch_fingers(2010) == 3
+    with pytest.raises(SizeError, match="no fingers on the grid"):
+        memcell.switch_fingers(2005)    # 3 to 6 fingers of 2005 nm are all off the 5 nm grid
+
+
+def test_folded_switch_lists_its_dummies(monkeypatch):
+    from lawn_synapse.cells import holdcore
+    monkeypatch.setattr(holdcore, "sizes", lambda: {"inner": {"w": 3000, "l": 450}})
+    found = [line for line in memcell.drawn_lines() if line.startswith("XS2_DUMMY")]
+    # three fingers: M, hold, M, hold from left to right, so the right dummy sits on hold
+    assert found == ["XS2_DUMMY1 VSS VSS M VSS sg13_hv_nmos w=1u l=0.45u ng=1",
+                     "XS2_DUMMY2 VSS VSS hold VSS sg13_hv_nmos w=1u l=0.45u ng=1"]
+    monkeypatch.setattr(holdcore, "sizes", lambda: {"inner": {"w": 500, "l": 450}})
+    assert not [line for line in memcell.drawn_lines() if line.startswith("XS2_DUMMY")]
+
+
 def test_clamp_group_footprint_by_hand():
     # XCH, W 8 um by L 1 um, one gate alone on a row. The row is 2 x 0.15 um of
     # contact edge plus one pitch of L + 2 Cnt.f + Cnt.a = 1.38 um, so 1.68 um

@@ -102,9 +102,10 @@ FLOORPLAN = (
         (("ch", "A", {"A": "XCH"}),),)),
 )
 
-LONGEST = 10000      # nm of one gate in a series unit
-GROUP_GAP = 1300     # NWell of a ring (NW.e1) and the next ring's taps (NW.f1)
-LIFT = 250           # under the 0.5 um between a strap and its ring, less M1.b
+LONGEST = 10000       # nm of one gate in a series unit
+GROUP_GAP = 1300      # NWell of a ring (NW.e1) and the next ring's taps (NW.f1)
+LIFT = 250            # under the 0.5 um between a strap and its ring, less M1.b
+SWITCH_FINGER = 1000  # nm of one finger of the inner switch
 
 
 def series(length):
@@ -184,6 +185,15 @@ def drawn_lines(devices=None):
                 lines += row_netlist(f"{row['name']}_", kind, row["w"], row["l"], row["pattern"], row["devices"],
                                      bulk)
     lines.append("XHOLD Z M hold F S SB VDD VSS holdcore")
+
+    # a folded inner switch ends in a dummy at each side
+    inner = holdcore.sizes()["inner"]
+    fingers = switch_fingers(inner["w"])
+    if fingers > 1:
+        ends = ("M", "hold" if fingers % 2 else "M")
+        for side, net in enumerate(ends, 1):
+            lines.append(f"XS2_DUMMY{side} VSS VSS {net} VSS sg13_hv_nmos w={inner['w'] // fingers / 1000:g}u "
+                         f"l={inner['l'] / 1000:g}u ng=1")
     return lines
 
 
@@ -205,6 +215,20 @@ def lifted(block, strap):
     return (x0, y1 + LIFT - 290), (x1, y1 + LIFT)
 
 
+def switch_fingers(width):
+    """Fingers of the inner switch.
+
+    A wide switch is folded into short fingers. Drawn as one tall finger it
+    makes the switch group tall, which moves the buses away from the T-switch
+    gates, and their risers then find no Metal3 room."""
+    least = -(-width // SWITCH_FINGER)
+    for fingers in range(least, 2 * least + 1):
+        if not width % (5 * fingers):
+            return fingers
+    raise SizeError(f"an inner switch of W {width} nm splits into no fingers on the grid; "
+                    f"round it to a multiple of {5 * least} nm")
+
+
 def switches(block, origin):
     """holdcore's T-switch and inner switch, each in its rings. Returns router terminals."""
     s = holdcore.sizes()
@@ -220,10 +244,19 @@ def switches(block, origin):
                   (gate_p, "Metal1", lifted(block, parts["sb"]), inside(block, ntap)),
                   ("VSS", "Metal1", block.pin_box(ptap, "n"), None), ("VDD", "Metal1", block.pin_box(ntap, "n"), None)]
         x = tech.snap(union([block.box(p) for p in parts["parts"]])[1][0] + GROUP_GAP + 2000)
-    hv_row(block, "s2", "n", s["inner"]["w"], s["inner"]["l"], 1, origin=(x, y))
+    fingers = switch_fingers(s["inner"]["w"])
+    hv_row(block, "s2", "n", s["inner"]["w"] // fingers, s["inner"]["l"], fingers, dummies=fingers > 1,
+           origin=(x, y))
     ring = guard(block, "s2_ptap", "p", ["s2"], clearance=1500)
-    for pin, net in (("sd0", "M"), ("sd1", "hold")):
-        found.append((net, "Metal1", block.pin_box("s2", pin), None))
+
+    # dummy ties down to the ring
+    if fingers > 1:
+        ring_box = block.pin_box(ring.name, "s")
+        for side in ("b0", "b1"):
+            tie = block.pin_box("s2", side)
+            block.rect("Metal1", tie[0][0], ring_box[1][1] - 10, tie[1][0], tie[0][1] + 10)
+    for column in range(fingers + 1):
+        found.append(("hold" if column % 2 else "M", "Metal1", block.pin_box("s2", f"sd{column}"), None))
     found += [("S", "Metal1", lifted(block, block.pin_box("s2", "g")), inside(block, ring.name)),
               ("VSS", "Metal1", block.pin_box(ring.name, "n"), None)]
     return found
