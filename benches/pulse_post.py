@@ -48,6 +48,7 @@ def compute(folder):
     if gmin <= 0 or gmax <= gmin:
         raise PostError(f"no window to step through: Gmin {gmin:g} S, Gmax {gmax:g} S")
     window = gmax - gmin
+    counts = []
     for name, file, rising in (("inc", "pulse_inc.txt", True), ("dec", "pulse_dec.txt", False)):
         columns = table(folder / file)
         if "g" not in columns:
@@ -60,8 +61,10 @@ def compute(folder):
         check_start(reads, gmin, window, rising, train)
         low, high = gmin + LOW * window, gmin + HIGH * window
         count, reached = steps(reads, low, high) if rising else steps(reads, high, low)
+        counts.append(count)
         yield f"steps_{name}", count
         yield f"steps_{name}_reached", 1 if reached else 0
+    yield "steps_least", min(counts)
 
 
 if __name__ == "__main__":

@@ -38,6 +38,12 @@ GROUPS = (
     ("bias", ("XB0", "XB1", "XB2")),
 )
 
+# write stage: a negative write steers the tail into E1, and XWC and XWU
+# mirror it into Z; a positive one steers it into E2, and XWS pulls it out
+WRITE_UP = (("XWE1", "XWC"), ("XWD", "XWU"))
+WRITE_DOWN = (("XWE2", "XWS"),)
+WRITE_TAIL = (("XWT", "write"), ("XB2", "bias_p"), ("XB1", "bias_p"), ("XB0", "bias"))
+
 # benches
 READ = 0.5            # V across the cell when G is read
 PULSE = (0.5, 10e-6)  # write pulse amplitude and width
@@ -253,7 +259,34 @@ def analyse(sizes, corner, pair_patch=False):
     found["injection"] = injection
     found["injection_share"] = injection / window
     found["widening_to_fail"] = DRIFT_LIMIT / found["injection_share"]
+
+    found.update(write_path(corner, d, {"write": i_write, "bias_p": i_bias_p, "bias": ibias}))
     return found
+
+
+def write_path(corner, d, currents):
+    """Input-referred offset of the write stage and the sigma of its step, up and down.
+
+    At balance each input device carries half the tail, and the mirror errors
+    of the two paths into Z are referred to the input through the gm of one
+    device. A 0.5 V pulse steers the whole tail into one path, so the step
+    then carries the tail's error and that path's mirror errors."""
+    half = currents["write"] / 2
+    pair = d["XW1"]
+    area = pair["w"] * pair["l"]
+    gm_over_id = corner.device[pair["kind"]].gm_over_id(pair["w"], pair["l"], half)
+    current_only = math.sqrt(ABETA[pair["kind"]] ** 2 / area + (DELTA_W / pair["w"]) ** 2)
+    pair_offset = math.sqrt(2) * math.hypot(AVT[pair["kind"]] / math.sqrt(area), current_only / gm_over_id)
+
+    def path(mirrors, current):
+        return math.sqrt(sum(mirror_error(corner, d, names, current) ** 2 for names in mirrors))
+
+    mirror_offset = math.hypot(path(WRITE_UP, half), path(WRITE_DOWN, half)) / gm_over_id
+    tail = math.sqrt(sum(device_error(corner, d[name], currents[key]) ** 2 for name, key in WRITE_TAIL))
+    return {"write_offset_pair": pair_offset, "write_offset_mirrors": mirror_offset,
+            "write_offset": math.hypot(pair_offset, mirror_offset),
+            "step_sigma_up": math.hypot(tail, path(WRITE_UP, currents["write"])),
+            "step_sigma_down": math.hypot(tail, path(WRITE_DOWN, currents["write"]))}
 
 
 def mismatch(corner, d, i0, ibias, i_ctl, g_mid, change_of_g, pair_patch=False):

@@ -196,6 +196,21 @@ def test_pulse_counts_just_either_side_of_the_limit(tmp_path):
     assert found["steps_dec"] == [15]
 
 
+def test_pulse_least_count_in_either_order(tmp_path):
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(5e-7, 1e-7, 50))
+    assert figures(pulse_post, tmp_path)["steps_least"] == [40]
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 50), staircase(5e-7, 1e-7, 100))
+    assert figures(pulse_post, tmp_path)["steps_least"] == [40]
+
+
+def test_pulse_least_count_just_past_the_limit(tmp_path):
+    # 20 pulses across the window give 16 from 10 to 90 %, 18 give 15, one under the row's 16
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 20), staircase(5e-7, 1e-7, 20))
+    assert figures(pulse_post, tmp_path)["steps_least"] == [16]
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 20), staircase(5e-7, 1e-7, 18))
+    assert figures(pulse_post, tmp_path)["steps_least"] == [15]
+
+
 def test_pulse_train_that_runs_backwards_fails(tmp_path):
     write_pulses(tmp_path, staircase(1e-7, 0.9e-7, 100), staircase(5e-7, 1e-7, 50))
     with pytest.raises(PostError, match="incremental train moved G the other way"):

@@ -206,3 +206,82 @@ def test_areas(typical):
     assert typical["mim_area"] == pytest.approx(4 * 18.4 ** 2)
     hand = sum(w * l for _, w, l in sizing.MEMCELL.values())
     assert typical["gate_area"] == pytest.approx(hand)
+
+
+# ----------------------------------------------------------------------------
+# write path and the planted faults
+# ----------------------------------------------------------------------------
+
+def exponential_p(n=1.5, temp=27.0):
+    device = exponential(n, temp, gamma=0.0)
+    device.kind = "p"
+    return device
+
+
+def test_write_offset_and_step_sigma_by_hand(devices):
+    corner = analysis.Corner("tt", devices)
+    corner.device["n"], corner.device["p"] = exponential(), exponential_p()
+    gm = 1 / (1.5 * corner.device["n"].ut)
+    unit = {"w": 1.0, "l": 4.0}
+    d = {name: {"kind": kind, **unit} for name, kind in (
+        ("XWE1", "n"), ("XWC", "n"), ("XWE2", "n"), ("XWS", "n"), ("XWD", "p"), ("XWU", "p"),
+        ("XWT", "p"), ("XB2", "p"), ("XB1", "n"), ("XB0", "n"))}
+    d["XW1"] = {"kind": "p", "w": 4.0, "l": 2.0}
+    found = analysis.write_path(corner, d, {"write": 2e-9, "bias_p": 50e-9, "bias": 1e-6})
+
+    # one 1 um by 4 um device: (Abeta^2 + (gm/Id Avt)^2) / 4 um2 + (3 nm / 1 um)^2
+    def error(kind):
+        beta, vt = {"n": (0.005, 7e-3), "p": (0.004, 4.5e-3)}[kind]
+        return math.sqrt((beta ** 2 + (gm * vt) ** 2) / 4 + 3e-3 ** 2)
+
+    up = math.sqrt(2 * error("n") ** 2 + 2 * error("p") ** 2)
+    down = math.sqrt(2 * error("n") ** 2)
+    tail = math.sqrt(2 * error("p") ** 2 + 2 * error("n") ** 2)
+    # input devices of 4 um by 2 um: 4.5 mV um / sqrt(8 um2) and the current factor through gm/Id
+    pair = math.sqrt(2) * math.hypot(4.5e-3 / math.sqrt(8), math.sqrt(0.004 ** 2 / 8 + (3e-3 / 4) ** 2) / gm)
+    assert found["write_offset_pair"] == pytest.approx(pair, rel=1e-3)
+    assert found["write_offset_mirrors"] == pytest.approx(math.hypot(up, down) / gm, rel=1e-3)
+    assert found["step_sigma_up"] == pytest.approx(math.hypot(tail, up), rel=1e-3)
+    assert found["step_sigma_down"] == pytest.approx(math.hypot(tail, down), rel=1e-3)
+    # the up path runs through two mirrors, the down path through one
+    assert found["step_sigma_up"] > found["step_sigma_down"]
+
+
+def test_fault_copies_leave_the_sizes_alone():
+    table = sizing.sizes()
+    wide = sizing.widened(table, 60)
+    small = sizing.missized(table, "XNA", 5)
+    assert wide["holdcore"]["inner_switch"]["w"] == pytest.approx(30.0)
+    assert table["holdcore"]["inner_switch"]["w"] == 0.5
+    device, before = small["memcell"]["devices"]["XNA"], table["memcell"]["devices"]["XNA"]
+    assert (device["w"], device["l"]) == pytest.approx((0.8, 8.6))
+    assert device["w"] / device["l"] == pytest.approx(before["w"] / before["l"])
+    assert (before["w"], before["l"]) == (4.0, 43.0)
+
+
+def test_missized_device_weighs_most_in_dg(devices):
+    shares = analysis.analyse(sizing.sizes(), analysis.Corner("ss_hot", devices))["mismatch"]
+    assert shares[sizing.MISSIZED[0]] == pytest.approx(max(shares.values()), rel=1e-9)
+
+
+def test_fault_predictions_cross_the_limits():
+    found = sizing.predictions()
+    assert min(figures["drift_widened"] for figures in found.values()) > 0.02
+    assert max(found[name]["pair_sigma_missized"] for name in ("tt", "ss_hot", "ff_cold")) > 0.02
+
+
+@pytest.mark.parametrize("patch, device, key, factor", [
+    ("widened_hold_switch", None, "w", sizing.WIDENED),
+    ("missized_pair_device", sizing.MISSIZED[0], "w", 1 / sizing.MISSIZED[1]),
+    ("missized_pair_device", sizing.MISSIZED[0], "l", 1 / sizing.MISSIZED[1])])
+def test_fault_patches_carry_the_sizes_that_sizing_predicts(patch, device, key, factor):
+    text = (ROOT / "tests" / "faults" / f"{patch}.patch").read_text()
+    assert text.startswith("Deliberate test bug")
+    table = json.loads((ROOT / "design" / "sizes.json").read_text())
+    entry = table["holdcore"]["inner_switch"] if device is None else table["memcell"]["devices"][device]
+    removed = [line for line in text.splitlines() if line.startswith(f'-        "{key}": ')
+               or line.startswith(f'-      "{key}": ')]
+    added = [line for line in text.splitlines() if line.startswith(f'+        "{key}": ')
+             or line.startswith(f'+      "{key}": ')]
+    assert float(removed[0].split(":")[1].strip(" ,")) == entry[key]
+    assert float(added[0].split(":")[1].strip(" ,")) == pytest.approx(entry[key] * factor)
