@@ -19,7 +19,10 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
+* each bias line carries 1 pF, as a bias distribution does; fed by a bare
+* current source the extracted cell loses its time step at the bias node
 IB vdd ib {ibias}
+CB ib 0 1p
 VREAD p1 n pwl(0 0.5 {ta} 0.5 {ta+edge} 0 {tb} 0 {tb+edge} 0.5 {tc} 0.5 {tc+edge} 0 {td} 0 {td+edge} 0.5 {te} 0.5)
 VINC p2 p1 pulse(0 -0.5 {ta} {edge} {edge} {width} {period} {pulses})
 VDEC p3 p2 pulse(0 0.5 {tc} {edge} {edge} {width} {period} {pulses})
@@ -29,6 +32,7 @@ VS2 s2 s pulse(0 {vdd} {tc} {edge} {edge} {width} {period} {pulses})
 XDUT p n s2 vcm vdd 0 ib memcell
 .ic v(xdut.hold) = {vmid}
 
+.csparam pulses = {pulses}
 .csparam ta = {ta}
 .csparam tc = {tc}
 .csparam te = {te}
@@ -40,15 +44,24 @@ let ip = -i(VP)
 let early = 1e-6
 let t1 = ta - early
 meas tran g0 find ip at=$&t1
+meas tran h0 find v(xdut.hold) at=$&t1
 let t1 = tc - early
 meas tran g1 find ip at=$&t1
+meas tran h1 find v(xdut.hold) at=$&t1
 let t1 = te - early
 meas tran g2 find ip at=$&t1
+meas tran h2 find v(xdut.hold) at=$&t1
 let wrong = (g1 le g0) + (g2 ge g1)
 let up_pct = 100 * (g1 - g0) / g0
 let down_pct = 100 * (g1 - g2) / g0
 echo "wrong_way = $&wrong"
 echo "up_pct = $&up_pct"
 echo "down_pct = $&down_pct"
+
+* state step of one pulse, for the hand figure of the write path
+let up_mv = 1000 * (h1 - h0) / pulses
+let down_mv = 1000 * (h1 - h2) / pulses
+echo "up_mv = $&up_mv"
+echo "down_mv = $&down_mv"
 .endc
 .end

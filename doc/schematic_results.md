@@ -13,16 +13,30 @@ hand analysis has one.
 
 | row | limit | tt | ss_hot | ff_cold | sf_hot | fs_cold | hand | status |
 |---|---|---|---|---|---|---|---|---|
-| gmax_gmin | at least 4 ratio | 18.49 | 14.32 | 18.13 | 17.16 | 14.61 | 11.6 at fs_cold (Gmax/Gmin) | met |
-| gmin | at least 0.01 uS | 0.2941 | 0.2485 | 0.3355 | 0.198 | 0.4159 | 0.249 at sf_hot (G at the low end) | met |
+| gmax_gmin | at least 4 ratio | 18.51 | 14.34 | 18.16 | 17.19 | 14.64 | 11.6 at fs_cold (Gmax/Gmin) | met |
+| gmin | at least 0.01 uS | 0.2937 | 0.2481 | 0.3349 | 0.1976 | 0.4152 | 0.249 at sf_hot (G at the low end) | met |
 | zero_cross | at most 2 % | 0.1565 | 0.1382 | 0.2086 | 0.1316 | 0.2159 | 4.79 at sf_hot (share at 10 mV offset) | met |
-| retention | at most 2 % | 0.6184 | 0.584 | 0.7374 | 0.6929 | 0.6848 | 0.055 at sf_hot (inner switch injection only) | met |
-| mismatch | at most 2 % | 1.212 | 1.396 | 1.061 | not asked | not asked | 1.24 at ss_hot (pair sigma, bias chain left out) | met |
+| retention | at most 2 % | 0.7825 | 0.6121 | 0.8832 | 0.7341 | 0.7664 | 0.055 at sf_hot (inner switch injection only) | met |
+| mismatch | at most 2 % | 1.212 | 1.396 | 1.061 | not asked | not asked | 1.24 at ss_hot (pair sigma, write stage, follower and clamps left out) | met |
 | supply | at most 50 uA | 13.83 | 12.55 | 16.08 | 12.47 | 16.26 | 16.7 at fs_cold (at the high end) | met |
 | area | at most 4000 um2 | not run | not run | not run | not run | not run |  | not measured |
 | lobe_fall | at least 1.1 ratio | 1.481 | 1.397 | 1.558 | 1.431 | 1.585 |  | met |
 | steps_inc | at least 16 pulses | 116 | 118 | 79 | 99 | 88 | 64 at sf_hot (0.8 x window over one step) | met |
-| steps_dec | at least 16 pulses | 81 | 83 | 52 | 67 | 60 | 64 at sf_hot (0.8 x window over one step) | met |
+| steps_dec | at least 16 pulses | 81 | 83 | 53 | 67 | 61 | 64 at sf_hot (0.8 x window over one step) | met |
 | va_track | at most 5 % | not run | not asked | not asked | not asked | not asked |  | not measured |
 | array_wrong | at most 0 cells | 0 | 0 | 0 | 0 | 0 |  | met |
-| array_disturb | at most 2 % | 0.0004161 | 0.0009535 | 0.0446 | 0.0004272 | 0.04404 |  | met |
+| array_disturb | at most 2 % | 0.0002837 | 0.0008264 | 0.045 | 0.0004607 | 0.04411 |  | met |
+
+## 2. Write path at tt
+
+The write_mc bench prints the state step of one pulse (the change of the hold node over five pulses of 0.5 V and
+10 us, over five) for each of 40 mismatch samples. The table gives its mean and its sigma over the mean beside the
+hand figures of `python -m lawn_synapse.sizing`: the step of the whole write current into the hold capacitor, and
+the sigma of the write current from the kit's mismatch coefficients (tail, bias chain and the mirrors of each
+path). The ratio is the bench's spread over the hand figure. The hand step takes the whole write current for the
+whole 10 us of a pulse, so it bounds the mean step from above.
+
+| train | samples | mean step (mV) | hand step (mV) | sigma over mean | hand | ratio |
+|---|---|---|---|---|---|---|
+| incremental | 40 | 6.39 | 9.79 | 23.0 % | 16.8 % | 1.37 |
+| decremental | 40 | 7.79 | 9.79 | 15.9 % | 15.0 % | 1.06 |
