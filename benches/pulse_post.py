@@ -48,7 +48,7 @@ def compute(folder):
     if gmin <= 0 or gmax <= gmin:
         raise PostError(f"no window to step through: Gmin {gmin:g} S, Gmax {gmax:g} S")
     window = gmax - gmin
-    counts = []
+    counts, reached_both = [], True
     for name, file, rising in (("inc", "pulse_inc.txt", True), ("dec", "pulse_dec.txt", False)):
         columns = table(folder / file)
         if "g" not in columns:
@@ -62,9 +62,17 @@ def compute(folder):
         low, high = gmin + LOW * window, gmin + HIGH * window
         count, reached = steps(reads, low, high) if rising else steps(reads, high, low)
         counts.append(count)
+        reached_both = reached_both and reached
         yield f"steps_{name}", count
         yield f"steps_{name}_reached", 1 if reached else 0
     yield "steps_least", min(counts)
+
+    # A train that stops short gives a lower bound, and the ratio of two lower
+    # bounds can pass a cell whose steps differ, so no ratio is printed then.
+    if reached_both:
+        yield "write_symmetry", max(counts) / min(counts)
+    else:
+        print("post: a train did not cross the 10 to 90 % band, so write_symmetry is not printed", file=sys.stderr)
 
 
 if __name__ == "__main__":

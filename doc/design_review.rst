@@ -57,12 +57,12 @@ Severity is high where the case lets a binding row pass or fail for the wrong re
      - The shorted-plate faults could not be caught. With the short in both views LVS passes, and with the hold node pinned the drift is 0/0, which voids the run.
      - high
      - Two patches, one shorting the plates in schematic and layout for retention and one in the layout only for LVS. The retention post script prints 100 % where the same run's Gmax/Gmin is below 4. Benches read G from terminal currents, and inner nets that a bench sets are labelled in the top cell.
-     - benches/retention_post.py prints 100 % with the window ratio beside it where Gmax/Gmin is below 4; tests/test_post.py covers the collapsed and the pinned window. The hold node is the net ``hold`` of memcell, which the benches set with .ic. The fault patches come with the memcell layout (order of work, step 3).
+     - benches/retention_post.py prints 100 % with the window ratio beside it where Gmax/Gmin is below 4; tests/test_post.py covers the collapsed and the pinned window. The hold node is the net ``hold`` of memcell, which the benches set with .ic. The fault shorted_cap_plate_retention of signoff/memcell.toml gives 100 % at every corner on the schematic, and shorted_cap_plate_lvs fails LVS of holdcore (section 5).
    * - DR-9
      - A W-only change of one pair device shifts both cells of the pair alike and cancels in dG, so a mis-sized device could not fail mismatch.
      - medium
-     - The patch halves both W and L of one input device, a quarter of the area at the same W/L, and sizing prints the predicted sigma with the patch.
-     - sizing prints the pair sigma with one input device at W/2 and L/2: 0.87 to 1.81 % by hand, not above 2 %. Open: in this transconductor the input pair adds little to dG (the degeneration and the current mirrors set it), so the fault as written is not expected to fail the mismatch row. The fault patch comes with the memcell layout.
+     - The patch divides both W and L of one device, which keeps its W/L, and sizing prints the predicted sigma with the patch.
+     - In this transconductor the input pair adds little to dG, and one input device at W/2 and L/2 gives only 0.97 to 1.51 % by hand on the revised sizes. The fault missized_pair_device therefore shrinks XNA, the device whose mismatch weighs most in dG in the sizing's breakdown, to W/5 and L/5 at the same W/L. sizing prints 2.02, 2.48 and 1.71 % for it at tt, ss_hot and ff_cold, and the fault run gives 2.45, 2.78 and 2.20 % (section 5).
    * - DR-10
      - Writing one cell of a column leaves the other cell with S high and 0 V, integrating its offset, so half-selected cells drift by 2 to 6 %.
      - high
@@ -103,8 +103,8 @@ A second review read the plan and the specification and raised the three cases b
      - Stretch row s_rise_dump (benches/sedge.sp): after 1 ms of hold at each end, raising S for 1 us with 0 V across moves G by at most 0.08 % of the window on the schematic, against 0.23 % at the high end and 0.63 % at the low end at ff_cold with the two S4 devices deleted from a copy of the run's netlist. The row is stretch until the memcell layout exists, since a binding row fails without one. Open: with S high for 10 us and 0 V across, the Z clamp at a window end moves the state by about 1 mV per us, since the clamp carries the write current at that voltage.
    * - SR-2
      - Mismatch in the nanoampere write path can make a pulse train move G the wrong way, and the mismatch bench does not write.
-     - Covered by a bench; not yet budgeted by hand.
-     - Stretch row write_direction (benches/write_mc.sp): five -0.5 V pulses and five +0.5 V pulses from mid-window for each of 40 mismatch samples at tt, ss_hot and ff_cold. No train moved G the wrong way. Open: sizing does not print the write path's input-referred offset yet.
+     - Covered by a bench and budgeted by hand.
+     - Stretch row write_direction (benches/write_mc.sp): five -0.5 V pulses and five +0.5 V pulses from mid-window for each of 40 mismatch samples at tt, ss_hot and ff_cold. No train moved G the wrong way. sizing prints the write stage's input-referred offset (8.6 to 8.8 mV sigma, mostly the mirrors into Z) and the sigma of the state step (16.8 % incremental and 15.0 % decremental at tt). The write_mc samples at tt give 23.0 % and 15.9 % (doc/schematic_results.md, section 2), 1.37 and 1.06 times the hand figures. Stretch row steps_mc counts the pulses from 10 to 90 % of the window for 20 samples at tt; each must be at least 16.
    * - SR-3
      - VCM is both mid-rail and 1.65 V, which differ at four corners.
      - Fixed. VCM is a fixed 1.65 V at every corner, as the README states; every bench drives it so, and the state clamps are referred to it.
@@ -137,12 +137,12 @@ A review of the work items for steps 3 to 6 raised the five cases below before t
      - ``signoff lock`` in every sign-off run.
    * - PR-4
      - zero_cross_mc through the hyst bench would break the CI budget.
-     - Open.
-     - Its own 1 kHz bench (issue 10).
+     - Fixed. zero_cross_mc has its own bench, benches/zc_mc.sp, at 1 kHz only, from the mid-window state, for two periods.
+     - One run takes 2,008 time points and about 1.5 s on the schematic, so the 120 runs of the row cost about 4 CPU-min (``signoff sim`` of zc_mc at tt). tests/test_post.py checks that its post script gives the hyst figure.
    * - PR-5
      - A truncated pulse train lets a wrong cell pass write_symmetry.
-     - Open for write_symmetry. The pulse bench now programs the high end before the decremental train, and benches/pulse_post.py refuses a train that starts inside the 10 to 90 % band.
-     - tests/test_post.py covers a train starting inside the band in both directions. The write_symmetry figure and its refusal of a train that misses the band come with issue 10.
+     - Fixed. The pulse bench programs the high end before the decremental train, benches/pulse_post.py refuses a train that starts inside the 10 to 90 % band, and it prints write_symmetry only when both trains crossed the whole band.
+     - tests/test_post.py covers a train starting inside the band in both directions, and test_write_symmetry_refuses_a_train_that_stops_short works the case of a cell stepping 0.32 % up and 0.50 % down over 200 pulses.
 
 4. Layout checks of the primitives
 ==================================
@@ -164,10 +164,177 @@ The matching geometry and the guard rings and dummies are checked on the GDS by 
    * - drains without labels, missing and garbled GDS
      - test_unlabelled_drains_name_no_device and test_missing_and_garbled_gds
    * - ring with a gap of one grid step, clean ring, wrong tap type
-     - tests/test_check_layout.py; fault ring_removed on pt_ptap_ring and pt_ntap_ring
+     - tests/test_check_layout.py; fault removed_guard_ring on pt_ptap_ring and pt_ntap_ring
    * - row missing its left or right dummy, dummy not tied to the bulk, clean row
-     - tests/test_check_layout.py; fault pair_dummy_dropped (pt_pair drawn as ABBAD)
+     - tests/test_check_layout.py; fault missing_dummy (pt_pair drawn as ABBAD)
    * - check geometry against a hand value
      - tests/test_check_layout.py, a drawn row and lone gate whose reported positions and gate count are worked out from the drawn coordinates
    * - missing, empty and garbled GDS
      - tests/test_check_layout.py: each exits 2, never 0
+
+5. Memcell faults and corner crossings
+======================================
+
+The six faults of the specification are [[fault]] entries of signoff/memcell.toml, each a patch under tests/faults whose first lines say that it is a deliberate test bug. The memcell has no layout in that configuration yet, so the faults that aim at specification rows are judged on the rows as held to the schematic (items retention/schematic and mismatch/schematic), and the LVS fault on holdcore, whose layout shares the cap_cmim array generator with the memcell. The table gives each fault's figure on the clean design and with its patch, from one whole ``signoff run signoff/memcell.toml`` of this configuration (signoff 1.6c, 2026-12-23, three cores, 10 min 24 s, faults 108 s of it), beside the hand figure that ``python -m lawn_synapse.sizing`` prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 22 22
+
+   * - fault
+     - must fail
+     - clean
+     - with the patch
+     - hand figure with the patch
+   * - widened_hold_switch (S2 60 times as wide, 30 um)
+     - retention/schematic
+     - 0.61 to 0.88 %
+     - 4.24 % (ss_hot) to 7.48 % (ff_cold)
+     - injection alone 2.54 % (fs_cold) to 3.66 % (sf_hot)
+   * - missized_pair_device (XNA at W/5 and L/5)
+     - mismatch/schematic
+     - 1.21, 1.40, 1.06 % at tt, ss_hot, ff_cold
+     - 2.45, 2.78, 2.20 %
+     - 2.02, 2.48, 1.71 %
+   * - shorted_cap_plate_retention (TopVia1 in the layout, 1 ohm in the schematic)
+     - retention/schematic
+     - 0.61 to 0.88 %
+     - 100 % at every corner
+     - 100 % by the post script's rule
+   * - shorted_cap_plate_lvs (TopVia1 in the layout only)
+     - lvs of holdcore
+     - 11 devices and 8 ports match
+     - ports H and VSS shorted
+     -
+   * - missing_dummy (row of XB0 drawn as AD)
+     - make check-layout
+     - 12 cells, 0 misses
+     - no dummy at its left end
+     -
+   * - removed_guard_ring (S2 drawn without its ptap ring)
+     - make check-layout
+     - 12 cells, 0 misses
+     - not inside a closed ptap ring
+     -
+
+The cases below were found while the faults and the corner crossings were built. Each names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - case
+     - state
+     - covered by
+   * - FC-1
+     - The widened switch drifts 1.2 to 2.1 times as far, beyond the clean drift, as its hand figure says. The hand figure counts only the charge that the switch injects as S falls (half the channel charge and the overlap), not the leakage of its 60 times wider junction at 85 C.
+     - Open. The fault is caught at every corner with twice the margin.
+     - The faults run above; the hand figure in lawn_synapse/analysis.py and tests/test_sizing.py.
+   * - FC-2
+     - The memcell generator could not route an inner switch wider than a few um. One tall finger made the switch group tall, and the T-switch gates found no Metal3 room for their risers.
+     - Fixed. A wide inner switch is folded into fingers of at most 1 um, ended by dummies tied to its ring, and ``memcell.drawn_lines()`` lists the dummies. The cell at W 0.5 um is drawn as before (identical GDS).
+     - tests/test_memcell_layout.py: the finger count on the grid and the dummies listed for a folded switch. The widened_hold_switch build draws the 30 um switch, clean in DRC and LVS in one run outside CI.
+   * - FC-3
+     - The extracted memcell lost its time step at the bias node with 10 ns edges on P and S, and with a bare current source on IBIAS.
+     - Fixed in the benches: 100 ns edges, and 1 pF on each bias line. The current tolerance of 10 fA is finer than a double resolves across the 1 mohm resistors of the extracted IBIAS net, and the schematic pulse run at ff_cold needs it, so it stays.
+     - doc/corner_crossings.md, section 3.
+   * - FC-4
+     - At ff with 85 C and 3.0 V, a crossing that no corner of the specification holds, the window falls to 5.21.
+     - Met, with 30 % margin.
+     - doc/corner_crossings.md, section 2.
+   * - FC-5
+     - The mean state step of a 0.5 V, 10 us pulse is 6.4 mV incremental and 7.8 mV decremental at tt against 9.8 mV by hand, and the two differ by 22 %.
+     - Open. The hand step takes the whole write current for the whole pulse. The difference of the two directions is the write asymmetry of the next work item.
+     - doc/schematic_results.md, section 2.
+
+6. Linear read and symmetric write
+==================================
+
+The project's rows read_linearity, write_symmetry and zero_cross_mc are in signoff/memcell.toml, with their benches (benches/read_lin.sp, the pulse bench's write_symmetry figure, benches/zc_mc.sp). read_linearity and write_symmetry are open in signoff/pending, because the circuit as built misses them. The schematic figures at their worst corner are listed below, from ``signoff sim`` runs of the benches named on this configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - row
+     - limit
+     - schematic, worst
+     - state
+   * - read_linearity
+     - at most 5 %
+     - 457 % at sf_hot, at the low end (296 to 457 % over the five corners)
+     - open; out of reach in this transconductor (attempts below)
+   * - write_symmetry
+     - at most 1.25
+     - 1.49 at ff_cold
+     - open
+   * - zero_cross_mc
+     - at most 2 % for every sample
+     - 1.60 % at ff_cold, sample 3 (120 samples from 0.079 %)
+     - met on the schematic; open until the extracted cell runs it
+
+The hand analysis prints the read error of the transconductor as built, and the most current that its tails can steer against G(high) x 1 V. At tt it gives 203, 34 and 48 % at the low end, mid-window and high end, against 359, 38 and 44 % from the read_lin bench, and the tails carry 0.52 of G(high) x 1 V.
+
+Four attempts within the transconductor as built were run with the read_lin and window benches at tt on the schematic. Each changed only design/sizes.json in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - attempt
+     - read error, low / mid / high
+     - Gmax/Gmin
+     - outcome
+   * - as built
+     - 359 / 38 / 44 %
+     - 18.5
+     -
+   * - tails three times as wide (I0 4.4 uA)
+     - 957 / 67 / 42 %
+     - 19.4
+     - worse. At -1 V, P sits at 0.65 V, and the wider tails let the pair's common mode pull 8 uA.
+   * - shifter XLS at W/4 and bridge L 60 um, so the bridge runs in stronger inversion
+     - 91 / 21 / 24 %
+     - 4.43
+     - best read error, but the window is at its limit at tt. In strong inversion G no longer follows the state exponentially.
+   * - the same with tails twice as wide
+     - 209 / 34 / 35 %
+     - 4.62
+     - worse at the low end
+   * - shifter at W/8, bridge L 100 um, tails twice as wide
+     - 176 / 74 / 71 %
+     - 2.62
+     - the window fails
+
+A MOS bridge gives a window of four or more only when its gate drive swings from weak into moderate inversion, and in weak inversion its current saturates once the voltage across it passes a few UT. The input pair also runs out of headroom at P = 0.65 V. read_linearity is therefore out of reach by resizing, and the best figure, 91 % at tt, came with a window that misses at other corners.
+
+doc/memcell_revision.md proposes a revised cell, a resistor into a current conveyor held at VCM with a state-set current-steering gain. One reviewer who had no part in it was given only the specification and that plan. The reviewer's findings, each shown with a failing case, are listed below. None is fixed yet, because the revised cell is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - id
+     - failing case
+     - fix to carry into the plan
+   * - RV-1
+     - Steering pairs of W/L 10/1 um run in moderate inversion at 1.35 to 2.25 uA, so k moves from 0.128 to 0.169 over +-1 V at the low end: 16 % read error at tt, 22 % at ff_cold.
+     - Cross-couple the cancelling pair so that the tail dependence of k becomes a gain term, or size the eight steering devices to 200/2 um (about 3,200 um2).
+   * - RV-2
+     - The 1.5 uA pedestal IB is sourced into and sunk from P by mirrors that leave 11.9 nA at 0 V (ss_hot, L 10 um), against 15 nA of signal at 0.1 V at the low end: 82 % read error.
+     - Remove the pedestal by steering the class-AB halves directly, or bias the mirror diodes at the output's drain voltage and servo the residue under 0.6 nA.
+   * - RV-3
+     - With the steering devices of RV-1 the offset referred to the input is 20.7 mV at tt (2.7 % zero-crossing share at one sigma, mc_pair 5.9 %), because a steering pair's offset moves the split of IB.
+     - Remove the pedestal, and budget every offset term to 7 mV sigma in all.
+   * - RV-4
+     - Simple mirrors with L 1 um add 0.165 uS at P at ss_hot, so Gmax/Gmin is 3.3. A fixed gate difference loses window at 85 C as nUT rises (3.9).
+     - Output conductance at P under 0.02 uS at ss_hot (L of 5 um or more), and a level shift that tracks nUT.
+   * - RV-5
+     - At ff, 3.0 V and 85 C with rhigh at bcs, R falls to 0.655 Mohm and the steering tail goes to -0.03 uA at -1 V: 10 % read error.
+     - Derive IB from a matched rhigh reference so that IB x R tracks.
+   * - RV-6
+     - A signed nA write current through an NMOS divider one way and a PMOS divider the other gives steps of 0.691 and 0.454 nA at tt, a ratio of 1.52.
+     - Return both signs through one device type, with a pedestal that a matched path removes, and long devices whose drain voltage matches Z.
+
+The reviewer also found that 735 squares of rhigh at 0.5 um give 1.19 Mohm at tt, not 1.0 Mohm, and counted about 25 uA of supply where the plan gave 12 uA.

@@ -46,6 +46,7 @@ WRITE_TAIL = (("XWT", "write"), ("XB2", "bias_p"), ("XB1", "bias_p"), ("XB0", "b
 
 # benches
 READ = 0.5            # V across the cell when G is read
+READS = (0.1, 0.25, 0.5, 1.0, -0.1, -0.25, -0.5, -1.0)
 PULSE = (0.5, 10e-6)  # write pulse amplitude and width
 HOLD = 10e-3          # retention hold time
 DRIFT_LIMIT = 0.02    # retention row
@@ -206,8 +207,12 @@ def analyse(sizes, corner, pair_patch=False):
         return forward - reverse
 
     def conductance(state, across=READ, offset=0.0, tail=i0):
-        """Terminal current over voltage, by bisection on the bridge current."""
+        """Terminal current over voltage, by bisection on the bridge current.
+
+        N is held at VCM, so the pair's common mode is VCM + across / 2 for
+        either sign; the pair is symmetric, so the sign does nothing else."""
         source, gate, _ = gate_drive(state, vcm + across / 2, offset, tail)
+        across = abs(across)
         low_current, high_current = 0.0, tail * (1 - 1e-6)
         for _ in range(60):
             current = (low_current + high_current) / 2
@@ -237,6 +242,13 @@ def analyse(sizes, corner, pair_patch=False):
                   conductance(max(middle - found["swing_1k"] / 2, low), 0.02)) / small
     compression = conductance(middle, 1.0) / small
     found.update(g_extreme_over_mid=extreme, compression=compression)
+
+    # read linearity: G at each read voltage against G at +0.5 V, and the
+    # most current that the tails let the pair steer against G(high) x 1 V
+    for name, state in (("low", low), ("mid", middle), ("high", high)):
+        found[f"read_lin_{name}"] = max(abs(conductance(state, volts) / conductance(state) - 1) for volts in READS)
+    found["read_lin"] = max(found[f"read_lin_{name}"] for name in ("low", "mid", "high"))
+    found["tail_range"] = 2 * i0 / (g_high * 1.0)
     found["zero_cross_budget"] = ZERO_CROSS_GAIN * OFFSET_BUDGET / 1.0 * extreme / compression
 
     # mismatch of two cells at mid-window, read at +0.5 V

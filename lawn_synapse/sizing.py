@@ -141,6 +141,8 @@ ROWS = (
     ("g_extreme_over_mid", "G(extreme)/G(mid), 1 kHz sine", 1, ""),
     ("compression", "peak current at 1 V over G(mid) x 1 V", 1, ""),
     ("zero_cross_budget", "zero-crossing share at 10 mV offset", 100, "%"),
+    ("read_lin", "read linearity, worst of three states", 100, "%"),
+    ("tail_range", "tail current 2 I0 over G(high) x 1 V", 1, ""),
     ("offset_sigma", "input pair sigma(Vos)", 1e3, "mV"),
     ("pair_sigma", "sigma of dG between two cells", 100, "%"),
     ("pair_sigma_patched", "the same, one input device at W/2 and L/2", 100, "%"),

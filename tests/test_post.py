@@ -14,7 +14,9 @@ sys.path.insert(0, str(BENCHES))
 
 import hyst_post  # noqa: E402
 import pulse_post  # noqa: E402
+import read_lin_post  # noqa: E402
 import retention_post  # noqa: E402
+import zc_post  # noqa: E402
 from postlib import PostError  # noqa: E402
 
 
@@ -211,6 +213,38 @@ def test_pulse_least_count_just_past_the_limit(tmp_path):
     assert figures(pulse_post, tmp_path)["steps_least"] == [15]
 
 
+def test_write_symmetry_in_either_order(tmp_path):
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(5e-7, 1e-7, 80))
+    assert figures(pulse_post, tmp_path)["write_symmetry"] == [pytest.approx(80 / 64)]
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 80), staircase(5e-7, 1e-7, 100))
+    assert figures(pulse_post, tmp_path)["write_symmetry"] == [pytest.approx(80 / 64)]
+
+
+def test_write_symmetry_just_either_side_of_the_limit(tmp_path):
+    # 80 and 64 pulses give 1.25; 81 and 64 give 1.266
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 100), staircase(5e-7, 1e-7, 80))
+    assert figures(pulse_post, tmp_path)["write_symmetry"][0] <= 1.25
+    write_pulses(tmp_path, staircase(1e-7, 5e-7, 102), staircase(5e-7, 1e-7, 80))
+    found = figures(pulse_post, tmp_path)
+    assert (found["steps_inc"], found["steps_dec"]) == ([81], [64])
+    assert found["write_symmetry"][0] > 1.25
+
+
+def test_write_symmetry_refuses_a_train_that_stops_short(tmp_path, capsys):
+    # 0.32 % of the window up and 0.50 % down a pulse, 200 pulses each: the up
+    # train counts 169 without reaching 90 %, the down train 160; the ratio of
+    # these bounds, 1.06, would pass a cell whose steps differ by 1.56
+    window = 4e-7
+    up = [1e-7 + min(window, 0.0032 * window * k) for k in range(201)]
+    down = [5e-7 - min(window, 0.005 * window * k) for k in range(201)]
+    write_pulses(tmp_path, up, down)
+    found = figures(pulse_post, tmp_path)
+    assert found["steps_inc_reached"] == [0]
+    assert found["steps_dec"] == [160] and found["steps_dec_reached"] == [1]
+    assert "write_symmetry" not in found
+    assert "not printed" in capsys.readouterr().err
+
+
 def test_pulse_train_that_runs_backwards_fails(tmp_path):
     write_pulses(tmp_path, staircase(1e-7, 0.9e-7, 100), staircase(5e-7, 1e-7, 50))
     with pytest.raises(PostError, match="incremental train moved G the other way"):
@@ -285,3 +319,91 @@ def test_post_script_prints_figures(tmp_path):
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0
     assert "drift_pct = 1" in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# read linearity
+# ----------------------------------------------------------------------------
+
+def write_reads(folder, conductance=None, bend=None, skip=None, extra=""):
+    """Reads of a linear cell; bend maps (state, voltage) to a factor on that read's current."""
+    conductance = conductance or {"low": 0.3e-6, "mid": 1.5e-6, "high": 4e-6}
+    bend = bend or {}
+    lines = ["state v i"]
+    for voltage in read_lin_post.VOLTAGES:
+        for state in read_lin_post.STATES:
+            if (state, voltage) == skip:
+                continue
+            current = conductance[state] * voltage * bend.get((state, voltage), 1.0)
+            lines.append(f"{state} {voltage + 1e-4} {current:.6E}")
+    (folder / "read_lin.txt").write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_read_lin_of_a_linear_cell_is_zero(tmp_path):
+    write_reads(tmp_path)
+    found = figures(read_lin_post, tmp_path)
+    assert found["read_lin_pct"][0] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_read_lin_just_either_side_of_the_limit(tmp_path):
+    write_reads(tmp_path, bend={("mid", 1.0): 0.9501})
+    assert figures(read_lin_post, tmp_path)["read_lin_pct"][0] == pytest.approx(4.99, abs=1e-3)
+    write_reads(tmp_path, bend={("mid", -0.1): 1.0501})
+    assert figures(read_lin_post, tmp_path)["read_lin_pct"][0] == pytest.approx(5.01, abs=1e-3)
+
+
+def test_read_lin_takes_the_worst_state_in_either_order(tmp_path):
+    write_reads(tmp_path, bend={("low", 0.1): 1.2, ("high", -1.0): 0.7})
+    found = figures(read_lin_post, tmp_path)
+    assert found["read_lin_low_pct"][0] == pytest.approx(20, abs=1e-3)
+    assert found["read_lin_pct"][0] == pytest.approx(30, abs=1e-3)
+    write_reads(tmp_path, bend={("low", 0.1): 0.7, ("high", -1.0): 1.2})
+    assert figures(read_lin_post, tmp_path)["read_lin_pct"][0] == pytest.approx(30, abs=1e-3)
+
+
+def test_read_lin_reference_read_sets_g(tmp_path):
+    # a read at +0.5 V that is 10 % high makes every other read 9.1 % low
+    write_reads(tmp_path, bend={("mid", 0.5): 1.1})
+    assert figures(read_lin_post, tmp_path)["read_lin_mid_pct"][0] == pytest.approx(100 * (1 - 1 / 1.1), abs=1e-3)
+
+
+def test_read_lin_missing_and_garbled_input(tmp_path):
+    with pytest.raises(PostError, match="was not written"):
+        figures(read_lin_post, tmp_path)
+    write_reads(tmp_path, skip=("high", -0.25))
+    with pytest.raises(PostError, match="no read of the high state at -0.25 V"):
+        figures(read_lin_post, tmp_path)
+    write_reads(tmp_path, extra="mid 0.7 1e-6\n")
+    with pytest.raises(PostError, match="none of the read voltages"):
+        figures(read_lin_post, tmp_path)
+    write_reads(tmp_path, extra="mid 0.5 lots\n")
+    with pytest.raises(PostError, match="cannot read"):
+        figures(read_lin_post, tmp_path)
+    (tmp_path / "read_lin.txt").write_text("low 0.5 1e-6\n")
+    with pytest.raises(PostError, match="header"):
+        figures(read_lin_post, tmp_path)
+    write_reads(tmp_path, conductance={"low": -0.3e-6, "mid": 1.5e-6, "high": 4e-6})
+    with pytest.raises(PostError, match="not positive"):
+        figures(read_lin_post, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# zero crossings of one mismatch sample
+# ----------------------------------------------------------------------------
+
+def test_zc_figure_equals_the_hyst_figure(tmp_path):
+    write_wave(tmp_path, "1k", memristor_wave(1e3, 4e-9))
+    rows = memristor_wave(1e3, 4e-9)
+    peak = max(abs(row[2]) for row in rows[len(rows) // 2:])
+    assert figures(zc_post, tmp_path)["zero_cross_1k_pct"] == [pytest.approx(4e-9 / peak * 100, rel=0.01)]
+
+
+def test_zc_missing_column_and_short_run(tmp_path):
+    with pytest.raises(PostError, match="not written"):
+        figures(zc_post, tmp_path)
+    write_wave(tmp_path, "1k", memristor_wave(1e3), names=("time", "vd", "i"))
+    with pytest.raises(PostError, match="no column ip"):
+        figures(zc_post, tmp_path)
+    write_wave(tmp_path, "1k", memristor_wave(1e3)[:800])
+    with pytest.raises(PostError, match="does not span two periods"):
+        figures(zc_post, tmp_path)

@@ -285,3 +285,11 @@ def test_fault_patches_carry_the_sizes_that_sizing_predicts(patch, device, key, 
              or line.startswith(f'+      "{key}": ')]
     assert float(removed[0].split(":")[1].strip(" ,")) == entry[key]
     assert float(added[0].split(":")[1].strip(" ,")) == pytest.approx(entry[key] * factor)
+
+
+def test_read_linearity_figures(typical):
+    assert typical["tail_range"] == pytest.approx(2 * typical["i0"] / typical["g_high"], rel=1e-9)
+    states = [typical[f"read_lin_{name}"] for name in ("low", "mid", "high")]
+    assert typical["read_lin"] == max(states)
+    # the MOS bridge saturates in weak inversion, so the low end reads worst
+    assert typical["read_lin_low"] == max(states)

@@ -1,0 +1,31 @@
+* zc_mc.sp  zero crossings of the 1 kHz loop, one mismatch sample
+* ----------------------------------------------------------------------------
+
+.param freq = 1k
+
+VDD vdd 0 {vdd}
+VCMREF vcm 0 {vcm}
+VN n 0 {vcm}
+* each bias line carries 1 pF, as a bias distribution does; fed by a bare
+* current source the extracted cell loses its time step at the bias node
+IB vdd ib {ibias}
+CB ib 0 1p
+VP p n sin(0 1 {freq})
+VS s 0 {vdd}
+XDUT p n s vcm vdd 0 ib memcell
+.ic v(xdut.hold) = {vmid}
+
+* two periods in steps of at most 1 us, about 2,000 time points
+.tran 1u {2 / freq} 0 1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vd = v(p) - v(n)
+let ip = -i(VP)
+wrdata hyst_1k.txt vd ip
+let points = length(time)
+echo "zc_mc time points: $&points"
+.endc
+.end
