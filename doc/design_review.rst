@@ -175,7 +175,7 @@ The matching geometry and the guard rings and dummies are checked on the GDS by 
 5. Memcell faults and corner crossings
 ======================================
 
-The six faults of the specification are [[fault]] entries of signoff/memcell.toml, each a patch under tests/faults whose first lines say that it is a deliberate test bug. The memcell has no layout in that configuration yet, so the faults that aim at specification rows are judged on the rows as held to the schematic (items retention/schematic and mismatch/schematic), and the LVS fault on holdcore, whose layout shares the cap_cmim array generator with the memcell. The table gives each fault's figure on the clean design and with its patch, from one whole ``signoff run signoff/memcell.toml`` of this configuration (signoff 1.6c, 2026-12-23, three cores, 10 min 24 s, faults 108 s of it), beside the hand figure that ``python -m lawn_synapse.sizing`` prints.
+The six faults of the specification are [[fault]] entries of signoff/memcell.toml, each a patch under tests/faults whose first lines say that it is a deliberate test bug. The memcell has no layout in that configuration yet, so the faults that aim at specification rows are judged on the rows as held to the schematic (items retention/schematic and mismatch/schematic), and the LVS fault on holdcore, whose layout shares the cap_cmim array generator with the memcell. The table gives each fault's figure on the clean design and with its patch, from the memcell run of ``bash .ci/run`` on a clean clone (signoff 1.6c, 2026-12-23, two cores, 129 s for the faults), beside the hand figure that ``python -m lawn_synapse.sizing`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,8 @@ The six faults of the specification are [[fault]] entries of signoff/memcell.tom
      - not inside a closed ptap ring
      -
 
+The two faults that aim at specification rows were also run outside CI on the drawn memcell with RC extraction, in working configurations that held the layout from each fault's build and the retention or mc_pair bench alone. The widened switch drew a layout clean in DRC and LVS, and its retention was 3.60 % (ss_hot) to 7.03 % (ff_cold) against 1.31 to 1.55 % for the clean extracted cell. The widened run used a gmin of 1e-15 S, which the clean run did not. The mis-sized XNA gave 1.85, 2.14 and 1.62 % at tt, ss_hot and ff_cold against 1.12, 1.32 and 0.92 % for the clean extracted cell, so it fails the row at ss_hot only. One of its 40 runs at ff_cold lost its time step, which fails the row as well; every clean run reached its end.
+
 The cases below were found while the faults and the corner crossings were built. Each names the test or run that covers it.
 
 .. list-table::
@@ -237,7 +239,7 @@ The cases below were found while the faults and the corner crossings were built.
      - tests/test_memcell_layout.py: the finger count on the grid and the dummies listed for a folded switch. The widened_hold_switch build draws the 30 um switch, clean in DRC and LVS in one run outside CI.
    * - FC-3
      - The extracted memcell lost its time step at the bias node with 10 ns edges on P and S, and with a bare current source on IBIAS.
-     - Fixed in the benches: 100 ns edges, and 1 pF on each bias line. The current tolerance of 10 fA is finer than a double resolves across the 1 mohm resistors of the extracted IBIAS net, and the schematic pulse run at ff_cold needs it, so it stays.
+     - Partly fixed in the benches: 100 ns edges, and 1 pF on each bias line, after which every crossing ran to its end. The current tolerance of 10 fA is finer than a double resolves across the 1 mohm resistors of the extracted IBIAS net, and the schematic pulse run at ff_cold needs it, so it stays. The extracted retention run at tt and 27 C, no case of the study, still stops at its first time point.
      - doc/corner_crossings.md, section 3.
    * - FC-4
      - At ff with 85 C and 3.0 V, a crossing that no corner of the specification holds, the window falls to 5.21.
@@ -245,8 +247,12 @@ The cases below were found while the faults and the corner crossings were built.
      - doc/corner_crossings.md, section 2.
    * - FC-5
      - The mean state step of a 0.5 V, 10 us pulse is 6.4 mV incremental and 7.8 mV decremental at tt against 9.8 mV by hand, and the two differ by 22 %.
-     - Open. The hand step takes the whole write current for the whole pulse. The difference of the two directions is the write asymmetry of the next work item.
+     - Open. The hand step takes the whole write current for the whole pulse. The difference of the two directions is the write asymmetry that section 6 records.
      - doc/schematic_results.md, section 2.
+   * - FC-6
+     - The schematic still loses its time step at the bias node in some runs: the pulse run of mismatch sample 21 at tt stops at 11.6 ms, and the pulse run at tt with XWU at W 1.22 um in place of 1 um stops at 5.0 ms. Both stop at a pulse edge.
+     - Open. steps_mc runs samples 1 to 20, which all run through. A gmin of 1e-15 S lets sample 21 run, but it stops an extracted retention run, so the default stays.
+     - doc/corner_crossings.md, section 3, and section 6 below.
 
 6. Linear read and symmetric write
 ==================================
@@ -308,6 +314,8 @@ Four attempts within the transconductor as built were run with the read_lin and 
      - the window fails
 
 A MOS bridge gives a window of four or more only when its gate drive swings from weak into moderate inversion, and in weak inversion its current saturates once the voltage across it passes a few UT. The input pair also runs out of headroom at P = 0.65 V. read_linearity is therefore out of reach by resizing, and the best figure, 91 % at tt, came with a window that misses at other corners.
+
+Two attempts on write_symmetry were run with the pulse bench at tt on the schematic, each in a copy of the project. A half-size dummy switch on the hold node, driven by SB, with S2 widened to 0.6 um to keep the halves, left the figure at 1.43 (116 pulses up, 81 down), so the charge that S2 moves is not the cause. XWU widened from 1 um to 1.22 um, to match the gain of the incremental path to the decremental one, lost its time step at the bias node at 5.0 ms (FC-6), so it gave no figure.
 
 doc/memcell_revision.md proposes a revised cell, a resistor into a current conveyor held at VCM with a state-set current-steering gain. One reviewer who had no part in it was given only the specification and that plan. The reviewer's findings, each shown with a failing case, are listed below. None is fixed yet, because the revised cell is not built.
 

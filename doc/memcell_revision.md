@@ -49,3 +49,5 @@ The figures below are the targets that lawn_synapse/sizing.py will print for the
 ## 4. Open points
 
 The layout needs an rhigh resistor primitive, which the library does not have. The steering pairs and IB copies are six matched groups, so the mismatch row must be budgeted again.
+
+This plan was reviewed as written here. The review's six failing cases, and the fixes that the plan must take in before the cell is drawn, are in the design review, section 6.

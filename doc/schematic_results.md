@@ -16,7 +16,7 @@ hand analysis has one.
 | gmax_gmin | at least 4 ratio | 18.51 | 14.34 | 18.16 | 17.19 | 14.64 | 11.6 at fs_cold (Gmax/Gmin) | met |
 | gmin | at least 0.01 uS | 0.2937 | 0.2481 | 0.3349 | 0.1976 | 0.4152 | 0.249 at sf_hot (G at the low end) | met |
 | zero_cross | at most 2 % | 0.1565 | 0.1382 | 0.2086 | 0.1316 | 0.2159 | 4.79 at sf_hot (share at 10 mV offset) | met |
-| retention | at most 2 % | 0.7825 | 0.6121 | 0.8832 | 0.7341 | 0.7664 | 0.055 at sf_hot (inner switch injection only) | met |
+| retention | at most 2 % | 0.7825 | 0.6121 | 0.8829 | 0.7341 | 0.7656 | 0.055 at sf_hot (inner switch injection only) | met |
 | mismatch | at most 2 % | 1.212 | 1.396 | 1.061 | not asked | not asked | 1.24 at ss_hot (pair sigma, write stage, follower and clamps left out) | met |
 | supply | at most 50 uA | 13.83 | 12.55 | 16.08 | 12.47 | 16.26 | 16.7 at fs_cold (at the high end) | met |
 | area | at most 4000 um2 | not run | not run | not run | not run | not run |  | not measured |
@@ -25,7 +25,7 @@ hand analysis has one.
 | steps_dec | at least 16 pulses | 81 | 83 | 53 | 67 | 61 | 64 at sf_hot (0.8 x window over one step) | met |
 | va_track | at most 5 % | not run | not asked | not asked | not asked | not asked |  | not measured |
 | array_wrong | at most 0 cells | 0 | 0 | 0 | 0 | 0 |  | met |
-| array_disturb | at most 2 % | 0.0002837 | 0.0008264 | 0.045 | 0.0004607 | 0.04411 |  | met |
+| array_disturb | at most 2 % | 0.0002648 | 0.0008234 | 0.045 | 0.0004607 | 0.04411 |  | met |
 
 ## 2. Write path at tt
 
