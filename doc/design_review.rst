@@ -217,7 +217,7 @@ The six faults of the specification are [[fault]] entries of signoff/memcell.tom
      - not inside a closed ptap ring
      -
 
-The two faults that aim at specification rows were also run outside CI on the drawn memcell with RC extraction, in working configurations that held the layout from each fault's build and the retention or mc_pair bench alone. The widened switch drew a layout clean in DRC and LVS, and its retention was 3.60 % (ss_hot) to 7.03 % (ff_cold) against 1.31 to 1.55 % for the clean extracted cell. The widened run used a gmin of 1e-15 S, which the clean run did not. The mis-sized XNA gave 1.85, 2.14 and 1.62 % at tt, ss_hot and ff_cold against 1.12, 1.32 and 0.92 % for the clean extracted cell, so it fails the row at ss_hot only. One of its 40 runs at ff_cold lost its time step, which fails the row as well; every clean run reached its end.
+The two faults that aim at specification rows were also run outside CI on the drawn memcell with RC extraction, in working configurations that held the layout from each fault's build and the retention or mc_pair bench alone. The widened switch drew a layout clean in DRC and LVS, and its retention was 3.60 % (ss_hot) to 7.03 % (ff_cold) against 1.31 to 1.55 % for the clean extracted cell. The widened run used a gmin of 1e-15 S, which the clean run did not. The mis-sized XNA gave 1.85, 2.14 and 1.62 % at tt, ss_hot and ff_cold against 1.12, 1.32 and 0.92 % for the clean extracted cell, so it fails the row at ss_hot only. One of its 40 runs at ff_cold lost its time step, which fails the row as well; every clean run reached its end. The layout-only short, applied the same way, fails LVS of the drawn memcell as well as of holdcore: the hold net meets VSS and the capacitor vanishes.
 
 The cases below were found while the faults and the corner crossings were built. Each names the test or run that covers it.
 
@@ -251,7 +251,7 @@ The cases below were found while the faults and the corner crossings were built.
      - doc/schematic_results.md, section 2.
    * - FC-6
      - The schematic still loses its time step at the bias node in some runs: the pulse run of mismatch sample 21 at tt stops at 11.6 ms, and the pulse run at tt with XWU at W 1.22 um in place of 1 um stops at 5.0 ms. Both stop at a pulse edge.
-     - Open. steps_mc runs samples 1 to 20, which all run through. A gmin of 1e-15 S lets sample 21 run, but it stops an extracted retention run, so the default stays.
+     - Open. steps_mc runs samples 1 to 20, which all run through. A gmin of 1e-15 S lets sample 21 run, but it stops an extracted retention run, so the default stays. The run with XWU at 1.22 um reached its end with any one of gmin 1e-15 S (35,728 time points), trtol 1, chgtol 1e-16 or a 0.5 us step limit (52,820 to 59,731 time points, over the pulse bench's 40,000), each tried alone on a copy of its deck.
      - doc/corner_crossings.md, section 3, and section 6 below.
 
 6. Linear read and symmetric write
@@ -279,6 +279,8 @@ The project's rows read_linearity, write_symmetry and zero_cross_mc are in signo
      - at most 2 % for every sample
      - 1.60 % at ff_cold, sample 3 (120 samples from 0.079 %)
      - met on the schematic; open until the extracted cell runs it
+
+On the drawn, RC-extracted cell, one probe run at tt without mismatch gave a zero-crossing share of 0.147 % from the zc_mc bench, and the read_lin run lost its time step at the bias node at 2.0 ms (FC-6), so the extracted read error is not known.
 
 The hand analysis prints the read error of the transconductor as built, and the most current that its tails can steer against G(high) x 1 V. At tt it gives 203, 34 and 48 % at the low end, mid-window and high end, against 359, 38 and 44 % from the read_lin bench, and the tails carry 0.52 of G(high) x 1 V.
 
