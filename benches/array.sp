@@ -30,16 +30,14 @@ VR2 r2 c0 pwl(0 1 {a0+tprog} 1 {a0+tprog+edge} 0 {a0+tprog+tread} 0 {a0+tprog+tr
 + {a4+edge} -1 {a4+tprog} -1 {a4+tprog+edge} 0 {a4+tprog+tread} 0 {a4+tprog+tread+edge} 0.5 {a4+tprog+2*tread} 0.5 {a5+edge} 1 {a5+tprog} 1
 + {a5+tprog+edge} 0 {a5+tprog+tread} 0 {a5+tprog+tread+edge} 0.5 {a5+tprog+2*tread} 0.5)
 VC0 c0 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IB11 vdd ib11 {ibias}
-CB11 ib11 0 1p
+CB11 ib11 0 {cbias}
 IB12 vdd ib12 {ibias}
-CB12 ib12 0 1p
+CB12 ib12 0 {cbias}
 IB21 vdd ib21 {ibias}
-CB21 ib21 0 1p
+CB21 ib21 0 {cbias}
 IB22 vdd ib22 {ibias}
-CB22 ib22 0 1p
+CB22 ib22 0 {cbias}
 VS1 s1 0 pwl(0 {1*vdd} {a0+tprog} {1*vdd} {a0+tprog+edge} {0*vdd} {a0+tprog+tread} {0*vdd} {a0+tprog+tread+edge} {0*vdd} {a0+tprog+2*tread} {0*vdd} {a1+edge} {1*vdd} {a1+tprog} {1*vdd}
 + {a1+tprog+edge} {0*vdd} {a1+tprog+tread} {0*vdd} {a1+tprog+tread+edge} {0*vdd} {a1+tprog+2*tread} {0*vdd} {a2+edge} {1*vdd} {a2+tprog} {1*vdd} {a2+tprog+edge} {0*vdd} {a2+tprog+tread} {0*vdd}
 + {a2+tprog+tread+edge} {0*vdd} {a2+tprog+2*tread} {0*vdd} {a3+edge} {0*vdd} {a3+tprog} {0*vdd} {a3+tprog+edge} {0*vdd} {a3+tprog+tread} {0*vdd} {a3+tprog+tread+edge} {0*vdd} {a3+tprog+2*tread} {0*vdd}

@@ -6,10 +6,8 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IB vdd ib {ibias}
-CB ib 0 1p
+CB ib 0 {cbias}
 VP p n sin(0 1 {freq})
 VS s 0 {vdd}
 XDUT p n s vcm vdd 0 ib memcell

@@ -4,12 +4,10 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IBA vdd iba {ibias}
-CBA iba 0 1p
+CBA iba 0 {cbias}
 IBB vdd ibb {ibias}
-CBB ibb 0 1p
+CBB ibb 0 {cbias}
 VS s 0 0
 VPA pa n 0.5
 VPB pb n 0.5

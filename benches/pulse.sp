@@ -26,10 +26,8 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IB vdd ib {ibias}
-CB ib 0 1p
+CB ib 0 {cbias}
 
 * programming and its reads
 VPROG p1 n pwl(0 -1 {ta+lag} -1 {ta+lag+edge} 0.5 {tb} 0.5 {tb+edge} 1 {tc+lag} 1 {tc+lag+edge} 0.5 {td} 0.5

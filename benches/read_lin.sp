@@ -22,14 +22,12 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IBL vdd ibl {ibias}
-CBL ibl 0 1p
+CBL ibl 0 {cbias}
 IBM vdd ibm {ibias}
-CBM ibm 0 1p
+CBM ibm 0 {cbias}
 IBH vdd ibh {ibias}
-CBH ibh 0 1p
+CBH ibh 0 {cbias}
 
 * one read sequence, after programming
 VREAD r n pwl(0 0 {ta+lag} 0 {ta+lag+edge} 0.5 {t1} 0.5 {t1+edge} 0.1 {t2} 0.1 {t2+edge} 0.25 {t3} 0.25

@@ -27,14 +27,12 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IBZ vdd ibz {ibias}
-CBZ ibz 0 1p
+CBZ ibz 0 {cbias}
 IBP vdd ibp {ibias}
-CBP ibp 0 1p
+CBP ibp 0 {cbias}
 IBN vdd ibn {ibias}
-CBN ibn 0 1p
+CBN ibn 0 {cbias}
 VW w n pwl(0 -1 {p0} -1 {p0+edge} -0.5 {p0+tcomp} -0.5 {p0+tcomp+edge} 0.5 {o0+lag} 0.5 {o0+lag+edge} 0
 + {r0} 0 {r0+edge} 0.5 {e0} 0.5 {e0+edge} 1 {p1} 1 {p1+edge} -0.5 {p1+tcomp} -0.5 {p1+tcomp+edge} 0.5
 + {o1+lag} 0.5 {o1+lag+edge} 0 {r1} 0 {r1+edge} 0.5 {e1} 0.5 {e1+edge} 1 {m2} 1 {m2+edge} -1 {p2} -1

@@ -22,10 +22,8 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IB vdd ib {ibias}
-CB ib 0 1p
+CB ib 0 {cbias}
 VP p n pwl(0 -1 {ta+lag} -1 {ta+lag+edge} 0.5 {tb} 0.5 {tb+edge} 0 {tc-lag} 0 {tc-lag+edge} 0.5 {td} 0.5
 + {td+edge} 1 {te+lag} 1 {te+lag+edge} -0.5 {tf} -0.5 {tf+edge} 0 {tg-lag} 0 {tg-lag+edge} -0.5 {th} -0.5)
 VS s 0 pwl(0 {vdd} {ta} {vdd} {ta+edge} 0 {tb+lag} 0 {tb+lag+edge} {vdd} {tb+lag+tpulse} {vdd}

@@ -27,10 +27,8 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IB vdd ib {ibias}
-CB ib 0 1p
+CB ib 0 {cbias}
 VP p n pwl(0 -1 {ta+lag} -1 {ta+lag+edge} 0.5 {tb} 0.5 {tb+edge} -1 {tc+lag} -1 {tc+lag+edge} 0.5
 + {td} 0.5 {td+edge} 0 {te} 0 {te+edge} 1 {tf} 1 {tf+edge} -1 {tg} -1 {tg+edge} 1 {th+lag} 1 {th+lag+edge} 0.5
 + {ti} 0.5 {ti+edge} 1 {tj+lag} 1 {tj+lag+edge} 0.5 {tk} 0.5 {tk+edge} 0 {tl} 0 {tl+edge} 1 {tm} 1 {tm+edge} -1 {tn} -1)

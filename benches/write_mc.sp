@@ -19,10 +19,8 @@
 VDD vdd 0 {vdd}
 VCMREF vcm 0 {vcm}
 VN n 0 {vcm}
-* each bias line carries 1 pF, as a bias distribution does; fed by a bare
-* current source the extracted cell loses its time step at the bias node
 IB vdd ib {ibias}
-CB ib 0 1p
+CB ib 0 {cbias}
 VREAD p1 n pwl(0 0.5 {ta} 0.5 {ta+edge} 0 {tb} 0 {tb+edge} 0.5 {tc} 0.5 {tc+edge} 0 {td} 0 {td+edge} 0.5 {te} 0.5)
 VINC p2 p1 pulse(0 -0.5 {ta} {edge} {edge} {width} {period} {pulses})
 VDEC p3 p2 pulse(0 0.5 {tc} {edge} {edge} {width} {period} {pulses})

@@ -347,4 +347,4 @@ doc/memcell_revision.md proposes a revised cell, a resistor into a current conve
      - A signed nA write current through an NMOS divider one way and a PMOS divider the other gives steps of 0.691 and 0.454 nA at tt, a ratio of 1.52.
      - Return both signs through one device type, with a pedestal that a matched path removes, and long devices whose drain voltage matches Z.
 
-The reviewer also found that 735 squares of rhigh at 0.5 um give 1.19 Mohm at tt, not 1.0 Mohm, and counted about 25 uA of supply where the plan gave 12 uA.
+The reviewer also found that 735 squares of rhigh at 0.5 um give 1.19 Mohm at tt, not 1.0 Mohm, and counted about 25 uA of supply where the plan gave 12 uA. The reviewer did not check the S-edge charge, the level shift, retention, lobe_fall, area or the array rows, and simulated single devices only.

@@ -134,10 +134,8 @@ def mirror_error(corner, devices, names, current):
     return math.sqrt(sum(device_error(corner, devices[name], current) ** 2 for name in names))
 
 
-def analyse(sizes, corner, pair_patch=False):
-    """Predicted figures of the memcell at one corner, in SI units.
-
-    pair_patch halves W and L of one input device, as the mis-sized pair fault does."""
+def analyse(sizes, corner):
+    """Predicted figures of the memcell at one corner, in SI units."""
     memcell, hold = sizes["memcell"], sizes["holdcore"]
     d = memcell["devices"]
     n, p = corner.device["n"], corner.device["p"]
@@ -254,7 +252,7 @@ def analyse(sizes, corner, pair_patch=False):
     # mismatch of two cells at mid-window, read at +0.5 V
     i_ctl_mid = gate_drive(middle, vcm + READ / 2)[2]
     found["mismatch"] = mismatch(corner, d, i0, ibias, i_ctl_mid, g_mid,
-                                 lambda **change: conductance(middle, **change) / g_mid - 1, pair_patch)
+                                 lambda **change: conductance(middle, **change) / g_mid - 1)
     found["offset_sigma"] = READ * math.hypot(found["mismatch"]["XM1"], found["mismatch"]["XM2"])
     found["pair_sigma"] = math.sqrt(2 * sum(share ** 2 for share in found["mismatch"].values()))
     for group, names in GROUPS:
@@ -301,7 +299,7 @@ def write_path(corner, d, currents):
             "step_sigma_down": math.hypot(tail, path(WRITE_DOWN, currents["write"]))}
 
 
-def mismatch(corner, d, i0, ibias, i_ctl, g_mid, change_of_g, pair_patch=False):
+def mismatch(corner, d, i0, ibias, i_ctl, g_mid, change_of_g):
     """{device: sigma of the relative G of one cell that its own draw gives}.
 
     change_of_g(offset=V) is the relative change of G for a bridge gate
@@ -318,8 +316,7 @@ def mismatch(corner, d, i0, ibias, i_ctl, g_mid, change_of_g, pair_patch=False):
 
     # input pair: each threshold is an input offset on the 0.5 V read
     for name in ("XM1", "XM2"):
-        area = d[name]["w"] * d[name]["l"] / (4 if pair_patch and name == "XM1" else 1)
-        share[name] = AVT["n"] / math.sqrt(area) / READ
+        share[name] = AVT["n"] / math.sqrt(d[name]["w"] * d[name]["l"]) / READ
 
     # tails and the P-side current path: a branch current error reaches P
     # whole and is weighed against the read current; the D1 side carries

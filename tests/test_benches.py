@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from lawn_synapse import sizing
+
 ROOT = Path(__file__).resolve().parent.parent
 MOCK = ROOT / "tests" / "cases" / "mock_memcell.spice"
 POSTS = {"hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py"}
@@ -20,7 +22,8 @@ def run(bench, folder, mock=MOCK):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    header = [lines[0], ".param vdd=3.3 vmid=1.0 tmid=0.3m ibias=1u vcm=1.65", f".include {mock}"]
+    header = [lines[0], f".param vdd=3.3 vmid=1.0 tmid=0.3m ibias=1u vcm=1.65 cbias={sizing.CBIAS_PF:g}p",
+              f".include {mock}"]
     (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr[-2000:]

@@ -15,7 +15,7 @@ def test_long_devices_split_into_gates_on_the_grid():
     assert memcell.series(10005) == 3     # 2 gates would be 5002.5 nm
     assert memcell.series(25000) == 4     # 3 gates would be 8333.3 nm
     assert memcell.series(43000) == 5
-    with pytest.raises(SizeError, match="splits into no gates"):
+    with pytest.raises(SizeError, match="splits into no parts"):
         memcell.series(61675)
 
 
@@ -25,7 +25,7 @@ def test_inner_switch_folds_into_fingers_of_at_most_1_um():
     assert memcell.switch_fingers(1010) == 2
     assert memcell.switch_fingers(30000) == 30
     assert memcell.switch_fingers(2010) == 3
-    with pytest.raises(SizeError, match="no fingers on the grid"):
+    with pytest.raises(SizeError, match="splits into no parts"):
         memcell.switch_fingers(2005)    # 3 to 6 fingers of 2005 nm are all off the 5 nm grid
 
 

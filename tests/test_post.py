@@ -339,6 +339,12 @@ def write_reads(folder, conductance=None, bend=None, skip=None, extra=""):
     (folder / "read_lin.txt").write_text("\n".join(lines) + "\n" + extra)
 
 
+def test_read_lin_voltages_are_the_hand_analysis_reads():
+    from lawn_synapse import analysis
+    assert read_lin_post.VOLTAGES == analysis.READS
+    assert read_lin_post.REFERENCE == analysis.READ
+
+
 def test_read_lin_of_a_linear_cell_is_zero(tmp_path):
     write_reads(tmp_path)
     found = figures(read_lin_post, tmp_path)

@@ -57,7 +57,7 @@ def test_pair_offset_from_the_kit_coefficient(devices):
     table = sizing.sizes()
     corner = analysis.Corner("tt", devices)
     plain = analysis.analyse(table, corner)
-    patched = analysis.analyse(table, corner, pair_patch=True)
+    patched = analysis.analyse(sizing.missized(table, "XM1", 2), corner)
     # input devices of 26.4 um by 2.2 um: 58.08 um2, a quarter of it when patched
     assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 58.08), rel=1e-9)
     assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 58.08 + 4 / 58.08), rel=1e-9)

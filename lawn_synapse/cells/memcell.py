@@ -6,6 +6,7 @@ import math
 
 from .. import design
 from ..primitives import Block, cmim_array, guard, hv_row, tgate
+from ..primitives.rings import tie_dummies
 from ..primitives.block import union
 from ..primitives.cmim import array_size, tab_x, top_plate_tab
 from ..primitives.groups import ringed_rows, terminals
@@ -108,14 +109,19 @@ LIFT = 250            # under the 0.5 um between a strap and its ring, less M1.b
 SWITCH_FINGER = 1000  # nm of one finger of the inner switch
 
 
-def series(length):
-    """Gates in series for a length in nm: the fewest of at most LONGEST, each on the grid."""
-    least = max(1, math.ceil(length / LONGEST))
-    for steps in range(least, 2 * least + 1):
-        if not length % (5 * steps):
-            return steps
-    raise SizeError(f"L of {length} nm splits into no gates of at most {LONGEST} nm on the grid; "
+def split(size, most, what):
+    """The fewest equal parts of a size in nm, each at most most and on the 5 nm grid."""
+    least = max(1, math.ceil(size / most))
+    for parts in range(least, 2 * least + 1):
+        if not size % (5 * parts):
+            return parts
+    raise SizeError(f"{what} of {size} nm splits into no parts of at most {most} nm on the grid; "
                     f"round it to a multiple of {5 * least} nm")
+
+
+def series(length):
+    """Gates in series for a length in nm."""
+    return split(length, LONGEST, "L")
 
 
 def rows_of(devices):
@@ -221,12 +227,7 @@ def switch_fingers(width):
     A wide switch is folded into short fingers. Drawn as one tall finger it
     makes the switch group tall, which moves the buses away from the T-switch
     gates, and their risers then find no Metal3 room."""
-    least = -(-width // SWITCH_FINGER)
-    for fingers in range(least, 2 * least + 1):
-        if not width % (5 * fingers):
-            return fingers
-    raise SizeError(f"an inner switch of W {width} nm splits into no fingers on the grid; "
-                    f"round it to a multiple of {5 * least} nm")
+    return split(width, SWITCH_FINGER, "the inner switch's W")
 
 
 def switches(block, origin):
@@ -249,12 +250,8 @@ def switches(block, origin):
            origin=(x, y))
     ring = guard(block, "s2_ptap", "p", ["s2"], clearance=1500)
 
-    # dummy ties down to the ring
     if fingers > 1:
-        ring_box = block.pin_box(ring.name, "s")
-        for side in ("b0", "b1"):
-            tie = block.pin_box("s2", side)
-            block.rect("Metal1", tie[0][0], ring_box[1][1] - 10, tie[1][0], tie[0][1] + 10)
+        tie_dummies(block, "s2", ring.name)
     for column in range(fingers + 1):
         found.append(("hold" if column % 2 else "M", "Metal1", block.pin_box("s2", f"sd{column}"), None))
     found += [("S", "Metal1", lifted(block, block.pin_box("s2", "g")), inside(block, ring.name)),

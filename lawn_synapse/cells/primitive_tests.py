@@ -6,6 +6,7 @@ from ..primitives import Block, cascoded_mirror, cc_pair, cmim_array, guard, hv_
 from ..primitives import device_row, mirror, pair
 from ..primitives.mirror import to_ring
 from ..primitives.mos import row_netlist
+from ..primitives.rings import tie_dummies
 
 # test sizes in nm
 ROW = dict(w=2000, l=450, nf=4)
@@ -30,11 +31,8 @@ def _row(name, kind, sizes, bulk):
     source = strap(block, "m", range(0, sizes["nf"] + 1, 2), bottom + 145)
     drain = strap(block, "m", range(1, sizes["nf"] + 1, 2), top - 145)
 
-    # dummy ties down to the ring
+    tie_dummies(block, "m", "ring")
     ring_box = block.pin_box("ring", "s")
-    for side in ("b0", "b1"):
-        tie = block.pin_box("m", side)
-        block.rect("Metal1", tie[0][0], ring_box[1][1] - 10, tie[1][0], tie[0][1] + 10)
     block.port("S", "Metal2", source[0] - 100, bottom + 45, source[0] + 100, bottom + 245)
     block.port("D", "Metal2", drain[0] - 100, top - 245, drain[0] + 100, top - 45)
     gate = block.pin_box("m", "g")

@@ -18,3 +18,11 @@ def guard(block, name, kind, parts, clearance=CLEARANCE, net=None, boxes=()):
     width = tap_width(tech)
     net = net or ("VSS" if kind == "p" else "VDD")
     return block.place(name, "tap_ring", (x0 - width, y0 - width), kind=kind, inner=(x0, y0, x1, y1), net=net)
+
+
+def tie_dummies(block, part, ring):
+    """Metal1 from the dummy ties of a row down to the south side of its ring."""
+    ring_box = block.pin_box(ring, "s")
+    for side in ("b0", "b1"):
+        tie = block.pin_box(part, side)
+        block.rect("Metal1", tie[0][0], ring_box[1][1] - 10, tie[1][0], tie[0][1] + 10)

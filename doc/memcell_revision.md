@@ -50,4 +50,4 @@ The figures below are the targets that lawn_synapse/sizing.py will print for the
 
 The layout needs an rhigh resistor primitive, which the library does not have. The steering pairs and IB copies are six matched groups, so the mismatch row must be budgeted again.
 
-This plan was reviewed as written here. The review's six failing cases, and the fixes that the plan must take in before the cell is drawn, are in the design review, section 6.
+One reviewer, given only the specification and sections 1 to 4 of this plan, worked headroom, current range, offset, weak inversion of the steering pairs, supply, window and write symmetry through it. The six failing cases found, and the fixes that the plan must take in before the cell is drawn, are in the design review, section 6. The reviewer did not check the S-edge charge, the level shift, retention, lobe_fall, area or the array rows, and simulated no whole cell.
