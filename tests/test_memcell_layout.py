@@ -41,22 +41,34 @@ def test_folded_switch_lists_its_dummies(monkeypatch):
 
 
 def test_clamp_group_footprint_by_hand():
-    # XCH, W 8 um by L 1 um, one gate alone on a row. The row is 2 x 0.15 um of
-    # contact edge plus one pitch of L + 2 Cnt.f + Cnt.a = 1.38 um, so 1.68 um
-    # wide; it runs from the poly end cap 0.18 um below the diffusion to the top
-    # of the gate bar 0.36 + 0.30 um above it, 8.84 um. The ring adds 0.5 um of
-    # clearance and 0.3 um of taps on each side, and its NWell 0.62 um more:
-    # (1.68 + 1.6 + 1.24) x (8.84 + 1.6 + 1.24) = 4.52 x 11.68 um.
+    # XCH, W 8 um by L 1 um, as two fingers of 4 um between dummies of 0.45 um.
+    # The row is 2 x 0.15 um of contact edge plus two pitches of 0.45 + 2 Cnt.f
+    # + Cnt.a = 0.83 um and two of 1.38 um, so 4.72 um wide. It runs from the
+    # poly end cap 0.18 um below the diffusion to the top of the gate bar
+    # 0.16 + 0.30 um above it, 4.64 um. The ring adds 0.5 um of clearance and
+    # 0.3 um of taps on each side, and its NWell 0.62 um more:
+    # (4.72 + 1.6 + 1.24) x (4.64 + 1.6 + 1.24) = 7.56 x 7.48 um.
     found = memcell.footprint()
-    assert found["clamp"] == pytest.approx(4.52 * 11.68, abs=0.01)
+    assert found["clamp"] == pytest.approx(7.56 * 7.48, abs=0.01)
 
 
 def test_every_device_is_placed_once():
     devices = design.load()["memcell"]["devices"]
     placed = [device for *_, lines in memcell.FLOORPLAN for line in lines for *_, letters in line
               for device in letters.values()]
-    assert sorted(set(placed)) == sorted(memcell.CONNECTIONS)
+    assert sorted(set(placed)) == sorted({*memcell.CONNECTIONS, *memcell.SWITCHES})
     assert set(devices) == set(memcell.CONNECTIONS)
+
+    # a device split over two rows draws every unit once
+    rows = memcell.rows_of(devices, switches=False)
+    units = {}
+    for kind, bulk, lines in rows.values():
+        for line in lines:
+            for row in line:
+                for letter, device in row["letters"].items():
+                    units[device] = units.get(device, 0) + row["pattern"].count(letter)
+    assert units["XT1"] == units["XT2"] == 2
+    assert units["XM1"] == units["XM2"] == 4
 
 
 def test_row_of_unequal_units_is_refused(monkeypatch):
@@ -80,7 +92,7 @@ def test_drawn_devices_keep_the_gate_area_of_the_sizes():
     drawn = {}
     for name in memcell.CONNECTIONS:
         drawn[name] = 0.0
-    rows = memcell.rows_of(devices)
+    rows = memcell.rows_of(devices, switches=False)
     for group, (kind, bulk, lines) in rows.items():
         for line in lines:
             for row in line:
@@ -95,10 +107,19 @@ def test_drawn_devices_keep_the_gate_area_of_the_sizes():
                                                    for line in lines for row in line)
 
 
-@pytest.mark.parametrize("areas, verdict", [((3000.0, 1000.0), "met "), ((3000.0, 1000.5), "MISS"),
-                                            ((1000.5, 3000.0), "MISS")])
+@pytest.mark.parametrize("areas, verdict", [((2400.0, 800.0), "met "), ((2400.0, 800.5), "MISS"),
+                                            ((800.5, 2400.0), "MISS")])
 def test_footprint_report_against_the_area_row(monkeypatch, areas, verdict):
+    # 3200 um2 of groups at a packing ratio of 1.25 draw exactly the 4000 um2 of the row
     from lawn_synapse import sizing
     monkeypatch.setattr(memcell, "footprint", lambda devices: dict(zip(("a", "b"), areas)))
+    monkeypatch.setattr(memcell, "PACKING", 1.25)
     text = sizing.footprint_report(sizing.sizes())
     assert text.splitlines()[-1].startswith(verdict)
+
+
+def test_footprint_times_packing_gives_the_drawn_extent():
+    (x0, y0), (x1, y1) = memcell.memcell().extent()
+    drawn = (x1 - x0) * (y1 - y0) / 1e6
+    estimate = sum(memcell.footprint().values()) * memcell.PACKING
+    assert estimate == pytest.approx(drawn, rel=0.10)

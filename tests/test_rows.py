@@ -147,3 +147,37 @@ def test_series_netlist_gives_one_instance_for_each_gate():
 def test_series_count_must_be_whole_and_positive(steps):
     with pytest.raises(SizeError, match="gates in series"):
         plan("DAD", {"A": ("DA", "G", "VSS", steps)}, "VSS")
+
+
+# ----------------------------------------------------------------------------
+# dummies of their own length
+# ----------------------------------------------------------------------------
+
+def test_dummy_at_the_kit_minimum_takes_a_pitch_of_its_own():
+    # a 0.45 um dummy beside 10 um gates: its pitch is 0.45 + 2 Cnt.f + Cnt.a = 0.83 um
+    block = Block("t")
+    device_row(block, "row", "n", 2000, 10000, "DABD", PAIR, "VSS", dummy=450)
+    columns = block.parts["row"].params["columns"]
+    assert [b - a for a, b in zip(columns, columns[1:])] == [830, 10380, 10380, 830]
+    lines = row_netlist("", "n", 2000, 10000, "DABD", PAIR, "VSS", dummy=450)
+    assert "XA DA GA TAIL VSS sg13_hv_nmos w=2u l=10u ng=1" in lines
+    assert [line for line in lines if "DUMMY" in line] == [
+        "XDUMMY1 VSS VSS DA VSS sg13_hv_nmos w=2u l=0.45u ng=1",
+        "XDUMMY2 DB VSS VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1"]
+
+
+def test_dummy_under_the_kit_minimum_is_refused():
+    with pytest.raises(SizeError, match="dummy L of 445 nm is under 450 nm"):
+        device_row(Block("t"), "row", "n", 2000, 10000, "DABD", PAIR, "VSS", dummy=445)
+    with pytest.raises(SizeError, match="dummy L of 445 nm is under 450 nm"):
+        row_netlist("", "n", 2000, 10000, "DABD", PAIR, "VSS", dummy=445)
+
+
+def test_dummies_tied_at_the_top_stand_at_the_ends():
+    block = Block("t")
+    device_row(block, "row", "n", 2000, 1000, "DAAD", {"A": MIRROR["A"]}, "VSS", dummy=450, tie="top")
+    pins = block.parts["row"].pins
+    assert {"bulk_left", "bulk_right"} <= set(pins)
+    assert block.pin_box("row", "bulk_left")[0][1] > block.active("row")[1][1]
+    with pytest.raises(SizeError, match="at the row's ends only"):
+        device_row(Block("t"), "row", "n", 2000, 1000, "DADAD", {"A": MIRROR["A"]}, "VSS", tie="top")

@@ -2,6 +2,7 @@
 # tests/test_sizing.py  hand analysis against hand calculations
 # ----------------------------------------------------------------------------
 
+import copy
 import json
 import math
 import tempfile
@@ -26,26 +27,29 @@ def typical(devices):
 
 
 def test_bias_currents_from_mirror_ratios(typical):
-    # IBIAS through XB0 4/25: tails 7.5/32, XB1 0.4/50 into XB2 2/2, then XWT 0.4/10 and XFT 2/2
-    assert typical["i0"] == pytest.approx(1e-6 * (7.5 / 32) / (4 / 25), rel=1e-9)
-    assert typical["i_write"] == pytest.approx(1e-6 * (0.4 / 50) / (4 / 25) * (0.4 / 10), rel=1e-9)
-    assert typical["i_follower"] == pytest.approx(50e-9, rel=1e-9)
+    # IBIAS through XB0 1.5/30: tails 4/20, XB1 0.3/20 into XB2 5.6/1, then XWT 0.3/10 and XFT 5.6/1
+    assert typical["i0"] == pytest.approx(1e-6 * (4 / 20) / (1.5 / 30), rel=1e-9)
+    assert typical["i0"] == pytest.approx(4e-6, rel=1e-9)
+    assert typical["i_write"] == pytest.approx(1e-6 * (0.3 / 20) / (1.5 / 30) * (0.3 / 10) / 5.6, rel=1e-9)
+    assert typical["i_write"] == pytest.approx(1.607e-9, rel=1e-3)
+    assert typical["i_follower"] == pytest.approx(0.3e-6, rel=1e-9)
 
 
 def test_integration_figures(typical, devices):
     hand_c = 4 * (18.4 ** 2 * 1.5e-15 + 4 * 18.4 * 40e-18)
     assert typical["c_hold"] == pytest.approx(hand_c, rel=1e-9)
-    assert typical["rc_equivalent"] == pytest.approx(hand_c * 0.5 / 2e-9, rel=1e-6)
-    assert typical["step"] == pytest.approx(2e-9 * 10e-6 / hand_c, rel=1e-6)
-    assert typical["step"] == pytest.approx(9.79e-3, rel=0.01)
-    # 0.5 V / 2 nA is 250 Mohm of rhigh at 1360 ohm a square
-    assert typical["rhigh_squares"] == pytest.approx(0.5 / 2e-9 / 1360, rel=1e-6)
+    write = 0.3e-6 * 0.3 / 10 / 5.6
+    assert typical["rc_equivalent"] == pytest.approx(hand_c * 0.5 / write, rel=1e-6)
+    assert typical["step"] == pytest.approx(write * 10e-6 / hand_c, rel=1e-6)
+    assert typical["step"] == pytest.approx(7.87e-3, rel=0.01)
+    # 0.5 V / 1.607 nA is 311 Mohm of rhigh at 1360 ohm a square
+    assert typical["rhigh_squares"] == pytest.approx(0.5 / write / 1360, rel=1e-6)
     slow = analysis.analyse(sizing.sizes(), analysis.Corner("ss_hot", devices))
     assert slow["c_hold"] == pytest.approx(1.1 * hand_c, rel=1e-9)
 
 
 def test_supply_and_leakage_budget(typical):
-    hand = 6 * typical["i0"] + 1e-6 + 50e-9 + 2e-9 + 50e-9 + 2 * typical["i_ctl_high"]
+    hand = 6 * typical["i0"] + 1e-6 + 0.3e-6 + typical["i_write"] + 0.3e-6 + 2 * typical["i_ctl_high"]
     assert typical["supply_high"] == pytest.approx(hand, rel=1e-6)
     window = typical["state_high"] - typical["state_low"]
     assert typical["leak_budget"] == pytest.approx(0.02 * window * typical["c_hold"] / 10e-3, rel=1e-9)
@@ -58,31 +62,32 @@ def test_pair_offset_from_the_kit_coefficient(devices):
     corner = analysis.Corner("tt", devices)
     plain = analysis.analyse(table, corner)
     patched = analysis.analyse(sizing.missized(table, "XM1", 2), corner)
-    # input devices of 26.4 um by 2.2 um: 58.08 um2, a quarter of it when patched
-    assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 58.08), rel=1e-9)
-    assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 58.08 + 4 / 58.08), rel=1e-9)
-    assert plain["offset_sigma"] == pytest.approx(1.299e-3, rel=1e-3)
+    # input devices of 13.2 um by 2.2 um: 29.04 um2, a quarter of it when patched
+    assert plain["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(2 / 29.04), rel=1e-9)
+    assert patched["offset_sigma"] == pytest.approx(7e-3 * math.sqrt(1 / 29.04 + 4 / 29.04), rel=1e-9)
+    assert plain["offset_sigma"] == pytest.approx(1.837e-3, rel=1e-3)
     assert patched["pair_sigma"] > plain["pair_sigma"]
 
 
 def test_mismatch_groups_by_hand(typical, devices):
     corner = analysis.Corner("tt", devices)
-    # input pair: two offsets of 7 mV / sqrt(58.08 um2) on the 0.5 V read, in
-    # each of two cells: 2 x 0.9185 mV / 0.5 V = 0.367 %
-    assert typical["sigma input pair"] == pytest.approx(2 * 7e-3 / math.sqrt(58.08) / 0.5, rel=1e-9)
-    assert typical["sigma input pair"] == pytest.approx(3.674e-3, rel=1e-3)
-    # tails 7.5 um by 32 um at I0, against the read current G(mid) x 0.5 V
-    gm = corner.device["n"].gm_over_id(7.5, 32.0, typical["i0"])
-    error = math.sqrt((0.005 ** 2 + (gm * 7e-3) ** 2) / 240 + (3e-3 / 7.5) ** 2)
+    # input pair: two offsets of 7 mV / sqrt(29.04 um2) on the 0.5 V read, in
+    # each of two cells: 2 x 1.299 mV / 0.5 V = 0.520 %
+    assert typical["sigma input pair"] == pytest.approx(2 * 7e-3 / math.sqrt(29.04) / 0.5, rel=1e-9)
+    assert typical["sigma input pair"] == pytest.approx(5.196e-3, rel=1e-3)
+    # tails 4 um by 20 um at I0, against the read current G(mid) x 0.5 V
+    gm = corner.device["n"].gm_over_id(4.0, 20.0, typical["i0"])
+    error = math.sqrt((0.005 ** 2 + (gm * 7e-3) ** 2) / 80 + (3e-3 / 4.0) ** 2)
     hand = 2 * error * typical["i0"] / (typical["g_mid"] * 0.5)
     assert typical["sigma tails"] == pytest.approx(hand, rel=1e-9)
     # the groups add in squares to the pair sigma, and leave out only the
     # write stage, follower, clamps and inverter: XW1, XW2 and XCH at 8 um2,
-    # twelve devices at 4 um2, XCL at 2 um2 and 2 x 0.36 um2, so 74.72 um2
+    # ten devices at 4 um2, XFT at 5.6 um2, XWT at 3 um2, XCL at 2 um2 and
+    # 2 x 0.36 um2, so 75.32 um2
     total = math.sqrt(sum(typical[f"sigma {group}"] ** 2 for group, _ in analysis.GROUPS))
     assert total == pytest.approx(typical["pair_sigma"], rel=1e-9)
     grouped = sum(typical[f"area {group}"] for group, _ in analysis.GROUPS)
-    assert typical["gate_area"] - grouped == pytest.approx(3 * 8 + 12 * 4 + 2 + 2 * 0.36, abs=1e-9)
+    assert typical["gate_area"] - grouped == pytest.approx(3 * 8 + 10 * 4 + 5.6 + 3 + 2 + 2 * 0.36, abs=1e-9)
 
 
 def test_mismatch_grows_as_the_read_current_falls(devices):
@@ -204,8 +209,9 @@ def test_committed_devices_match_a_fresh_sweep(devices):
 
 def test_areas(typical):
     assert typical["mim_area"] == pytest.approx(4 * 18.4 ** 2)
-    hand = sum(w * l for _, w, l in sizing.MEMCELL.values())
+    hand = sum(device["w"] * device["l"] for device in sizing.sizes()["memcell"]["devices"].values())
     assert typical["gate_area"] == pytest.approx(hand)
+    assert typical["gate_area"] == pytest.approx(1282.0, abs=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -254,9 +260,9 @@ def test_fault_copies_leave_the_sizes_alone():
     assert wide["holdcore"]["inner_switch"]["w"] == pytest.approx(30.0)
     assert table["holdcore"]["inner_switch"]["w"] == 0.5
     device, before = small["memcell"]["devices"]["XNA"], table["memcell"]["devices"]["XNA"]
-    assert (device["w"], device["l"]) == pytest.approx((0.8, 8.6))
+    assert (device["w"], device["l"]) == pytest.approx((0.58, 4.0))
     assert device["w"] / device["l"] == pytest.approx(before["w"] / before["l"])
-    assert (before["w"], before["l"]) == (4.0, 43.0)
+    assert (before["w"], before["l"]) == (2.9, 20.0)
 
 
 def test_missized_device_weighs_most_in_dg(devices):
@@ -293,3 +299,46 @@ def test_read_linearity_figures(typical):
     assert typical["read_lin"] == max(states)
     # the MOS bridge saturates in weak inversion, so the low end reads worst
     assert typical["read_lin_low"] == max(states)
+
+
+# ----------------------------------------------------------------------------
+# derived sizes
+# ----------------------------------------------------------------------------
+
+def test_derived_currents_by_hand():
+    devices = sizing.sizes()["memcell"]["devices"]
+    # I0 of 4 uA from 1 uA through XB0 1.5/30 needs W/L of 0.2 at L 20 um
+    assert devices["XT1"]["w"] == devices["XT2"]["w"] == pytest.approx(4.0)
+    # 0.3 uA needs W/L of 0.015 at L 20 um
+    assert devices["XB1"]["w"] == pytest.approx(0.3)
+    # 1.6 nA from 0.3 uA through XB2 5.6/1 needs W/L of 0.02987, so L 10 um at W 0.3 um
+    assert devices["XWT"]["l"] == pytest.approx(10.0)
+
+
+def test_derived_bridge_meets_its_target_within_one_grid_step(devices):
+    table = sizing.sizes()
+    corner = analysis.Corner("tt", devices)
+    width = table["memcell"]["devices"]["XRA"]["w"]
+    assert table["memcell"]["devices"]["XRB"]["w"] == width
+
+    def g_mid(value):
+        trial = copy.deepcopy(table)
+        trial["memcell"]["devices"]["XRA"]["w"] = trial["memcell"]["devices"]["XRB"]["w"] = value
+        return analysis.analyse(trial, corner)["g_mid"]
+
+    target = sizing.TARGETS["g_mid"]
+    assert g_mid(width - sizing.GRID) < target < g_mid(width + sizing.GRID)
+
+
+def test_bridge_target_out_of_reach_fails(devices, monkeypatch):
+    monkeypatch.setitem(sizing.TARGETS, "g_mid", 1.0)
+    start = {name: {"kind": kind, "w": w, "l": l} for name, (kind, w, l) in sizing.MEMCELL.items()}
+    with pytest.raises(analysis.AnalysisError, match="no bridge width"):
+        sizing.derive(start, analysis.Corner("tt", devices))
+
+
+def test_every_size_is_inside_the_model_range():
+    for name, device in sizing.sizes()["memcell"]["devices"].items():
+        # a long device is a stack of gates of 10 um at most, each at least 0.45 um
+        gates = math.ceil(device["l"] / 10.0 - 1e-9)
+        assert 0.45 <= device["l"] / gates <= 10.0, name

@@ -5,19 +5,16 @@
 import math
 
 from .. import design
-from ..primitives import Block, cmim_array, guard, hv_row, tgate
-from ..primitives.rings import tie_dummies
-from ..primitives.block import union
-from ..primitives.cmim import array_size, tab_x, top_plate_tab
-from ..primitives.groups import ringed_rows, terminals
+from ..primitives import Block, cmim_array, guard
+from ..primitives.cmim import TOP_STRAP, UNIT_GAP, array_size, tab_x, top_plate_tab
+from ..primitives.groups import place_rows, terminals, tie_ends
 from ..primitives.mos import row_netlist
-from ..primitives.router import Router
+from ..primitives.router import Router, track
 from ..tech.templates import SizeError, tap_width
 from . import holdcore
 from .holdcore import nm
 
 PORTS = "P N S VCM VDD VSS IBIAS"
-MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
 # drain, gate, source, bulk of every device; IBIAS is the bias diode's node
 CONNECTIONS = {
@@ -69,44 +66,69 @@ CONNECTIONS = {
 # floorplan: groups of rows, each group in one ring of its bulk's taps
 # ----------------------------------------------------------------------------
 
-# a row is (name, pattern, {letter: device}); devices of a row share W and L
-# of one unit, and a long device is drawn as units of gates in series
+# holdcore's switches, drawn flat among the memcell rows: drain, gate, source, bulk
+SWITCHES = {
+    "S1N": "Z S M VSS",
+    "S1P": "Z SB M VDD",
+    "S3N": "M SB F VSS",
+    "S3P": "M S F VDD",
+    "S4N": "Z SB F VSS",
+    "S4P": "Z S F VDD",
+    "S2": "hold S M VSS",
+}
+
+# A row is (name, pattern, {letter: device}); devices of a row share W and L
+# of one unit, and a long device is drawn as units of gates in series. Lines
+# run bottom to top, rows left to right. Matched devices are cross-coupled
+# over two lines (tail, sink, drive) or common-centroid along one line.
 FLOORPLAN = (
-    ("pair", "n", "VSS", (
-        (("pa1", "DAAD", {"A": "XM1"}), ("pb1", "DAAD", {"A": "XM2"})),
-        (("pb2", "DAAD", {"A": "XM2"}), ("pa2", "DAAD", {"A": "XM1"})))),
-    ("bias", "n", "VSS", (
-        (("tail", "DABBAD", {"A": "XT1", "B": "XT2"}),),
-        (("b0", "DAD", {"A": "XB0"}), ("b1", "DAD", {"A": "XB1"})))),
-    ("bridge", "n", "VSS", (
-        (("deg", "DABD", {"A": "XRA", "B": "XRB"}),),
-        (("ctl", "DAD", {"A": "XCTL"}),))),
-    ("sink", "n", "VSS", (
-        (("na", "DABBAD", {"A": "XNA", "B": "XNP"}),),
+    ("nmos", "n", "VSS", (
+        (("tail1", "DABD", {"A": "XT1", "B": "XT2"}),),
+        (("tail2", "DBAD", {"A": "XT1", "B": "XT2"}),),
+        (("na1", "DABD", {"A": "XNA", "B": "XNP"}),),
+        (("na2", "DBAD", {"A": "XNA", "B": "XNP"}),),
+        (("b0", "DAD", {"A": "XB0"}), ("we1", "DABD", {"A": "XWE1", "B": "XWC"})),
+        (("ctl", "DAD", {"A": "XCTL"}), ("we2", "DABD", {"A": "XWE2", "B": "XWS"})),
+        (("pa1", "DAAD", {"A": "XM1"}), ("pb1", "DAAD", {"A": "XM2"}), ("pb2", "DAAD", {"A": "XM2"}),
+         ("pa2", "DAAD", {"A": "XM1"}), ("fl", "DABD", {"A": "XFL1", "B": "XFL2"})),
+        (("deg", "DABD", {"A": "XRA", "B": "XRB"}), ("b1", "DAD", {"A": "XB1"})),
+        (("s1n", "A", {"A": "S1N"}), ("s3n", "A", {"A": "S3N"}), ("s4n", "A", {"A": "S4N"}),
+         ("s2", "A", {"A": "S2"}), ("inn", "A", {"A": "XINN"}), ("cl", "A", {"A": "XCL"})),
         (("nb", "DABD", {"A": "XNB", "B": "XNN"}),))),
-    ("write_n", "n", "VSS", (
-        (("we1", "DABD", {"A": "XWE1", "B": "XWC"}), ("we2", "DABD", {"A": "XWE2", "B": "XWS"})),
-        (("fl", "DABD", {"A": "XFL1", "B": "XFL2"}), ("cl", "A", {"A": "XCL"}), ("inn", "A", {"A": "XINN"})))),
-    ("load", "p", "VDD", (
+    ("pmos", "p", "VDD", (
+        (("lc1", "DABD", {"A": "XLC", "B": "XLD"}),),
+        (("wt", "DAD", {"A": "XWT"}), ("s1p", "A", {"A": "S1P"}), ("s3p", "A", {"A": "S3P"}),
+         ("s4p", "A", {"A": "S4P"}), ("inp", "A", {"A": "XINP"})),
+        (("lc2", "DBAD", {"A": "XLC", "B": "XLD"}),),
         (("d1", "DABBAD", {"A": "XD1", "B": "XPA"}),),
         (("d2", "DABBAD", {"A": "XD2", "B": "XPP"}),),
-        (("pn", "DABD", {"A": "XPN", "B": "XPB"}),))),
-    ("drive", "p", "VDD", (
-        (("lc", "DABBAD", {"A": "XLC", "B": "XLD"}),),)),
+        (("pn1", "DABD", {"A": "XPN", "B": "XPB"}), ("pn2", "DBAD", {"A": "XPN", "B": "XPB"})),
+        (("w", "DABBAD", {"A": "XW1", "B": "XW2"}), ("f", "DABD", {"A": "XF1", "B": "XF2"}),
+         ("bf", "DABBAD", {"A": "XB2", "B": "XFT"}), ("wd", "DABD", {"A": "XWD", "B": "XWU"})))),
     ("shift", "p", "VG", (
         (("ls", "DAD", {"A": "XLS"}),),)),
-    ("write_p", "p", "VDD", (
-        (("bf", "DABD", {"A": "XB2", "B": "XFT"}), ("f", "DABD", {"A": "XF1", "B": "XF2"})),
-        (("w", "DABD", {"A": "XW1", "B": "XW2"}), ("wd", "DABD", {"A": "XWD", "B": "XWU"})),
-        (("wt", "A", {"A": "XWT"}), ("inp", "A", {"A": "XINP"})))),
     ("clamp", "p", "Z", (
-        (("ch", "A", {"A": "XCH"}),),)),
+        (("ch", "DAAD", {"A": "XCH"}),),)),
 )
 
+# groups in tiers, bottom to top, each tier left to right
+TIERS = (("shift", "clamp"), ("nmos",), ("pmos",))
+TAPS = {"n": "p", "p": "n"}
+
 LONGEST = 10000       # nm of one gate in a series unit
+DUMMY = 450           # nm, the least hv gate length (Gat.a3), for every dummy
+ROW_SPACE = 300       # between row cores, over Gat.b, M1.b and Mn.b
 GROUP_GAP = 1300      # NWell of a ring (NW.e1) and the next ring's taps (NW.f1)
-LIFT = 250            # under the 0.5 um between a strap and its ring, less M1.b
 SWITCH_FINGER = 1000  # nm of one finger of the inner switch
+
+# A lone finger has no room for its three risers within itself, so it keeps
+# this space on either side, into which its strips and gate may jog.
+LONE_SPACE = 5000
+
+# Drawn extent over the sum of the groups. Measured on the first routed
+# drawing of this floorplan on the sizes of design/sizes.json: 3377 um2 drawn
+# (signoff's memcell.area_um2 3377.5) over 3046 um2 of groups.
+PACKING = 1.109
 
 
 def split(size, most, what):
@@ -124,9 +146,25 @@ def series(length):
     return split(length, LONGEST, "L")
 
 
-def rows_of(devices):
-    """Every row of the floorplan with its unit W, unit L and nets: {group: (kind, bulk, lines)}."""
-    nets = {name: text.split() for name, text in CONNECTIONS.items()}
+def switch_sizes():
+    """{switch: (kind, W, L)} in nm, from holdcore's sizes."""
+    s = holdcore.sizes()
+    t, inner = s["tgate"], s["inner"]
+    found = {name: (name[-1].lower(), t["wn"] if name.endswith("N") else t["wp"], t["l"])
+             for name in SWITCHES if name != "S2"}
+    found["S2"] = ("n", inner["w"], inner["l"])
+    return found
+
+
+def rows_of(devices, switches=True):
+    """Every row of the floorplan with its unit W, unit L and nets: {group: (kind, bulk, lines)}.
+
+    Rows of holdcore's switches are left out unless switches is set. A wide
+    inner switch is folded into fingers between two dummies."""
+    nets = {name: text.split() for name, text in {**CONNECTIONS, **SWITCHES}.items()}
+    sizes = {name: (size["kind"], nm(size["w"]), nm(size["l"])) for name, size in devices.items()}
+    if switches:
+        sizes.update(switch_sizes())
     found = {}
     for group, kind, bulk, lines in FLOORPLAN:
         units = {}
@@ -138,25 +176,33 @@ def rows_of(devices):
         for line in lines:
             row_line = []
             for name, pattern, letters in line:
-                sizes = set()
+                if any(device in SWITCHES for device in letters.values()) and not switches:
+                    continue
+                if "S2" in letters.values():
+                    fingers = switch_fingers(sizes["S2"][1])
+                    units["S2"] = fingers
+                    pattern = f"D{'A' * fingers}D" if fingers > 1 else "A"
+                found_sizes = set()
                 row_devices = {}
                 for letter, device in letters.items():
-                    size = devices[device]
-                    if size["kind"] != kind or nets[device][3] != bulk:
+                    device_kind, w, length = sizes[device]
+                    if device_kind != kind or nets[device][3] != bulk:
                         raise SizeError(f"{device} is not a {kind}mos on {bulk}, as group {group} is")
-                    length = nm(size["l"])
                     steps = series(length)
-                    sizes.add((nm(size["w"] / units[device]), length // steps, steps))
+                    found_sizes.add((5 * round(w / units[device] / 5), length // steps, steps))
                     drain, gate, source, _ = nets[device]
                     row_devices[letter] = (drain, gate, source, steps)
-                if len(sizes) != 1:
-                    raise SizeError(f"row {name} holds devices of unequal units: {sorted(sizes)}")
-                w, l, _ = sizes.pop()
+                if len(found_sizes) != 1:
+                    raise SizeError(f"row {name} holds devices of unequal units: {sorted(found_sizes)}")
+                w, l, _ = found_sizes.pop()
                 row_line.append({"name": name, "w": w, "l": l, "pattern": pattern, "devices": row_devices,
-                                 "letters": letters})
-            drawn.append(row_line)
+                                 "letters": letters, "dummy": DUMMY, "tie": "top",
+                                 "space": LONE_SPACE if len(pattern) == 1 else 0})
+            if row_line:
+                drawn.append(row_line)
         found[group] = (kind, bulk, drawn)
-    missing = set(CONNECTIONS) - {d for *_, lines in FLOORPLAN for line in lines for *_, m in line for d in m.values()}
+    placed = {d for *_, lines in FLOORPLAN for line in lines for *_, m in line for d in m.values()}
+    missing = set(CONNECTIONS) - placed
     if missing:
         raise SizeError(f"the floorplan places no {', '.join(sorted(missing))}")
     return found
@@ -167,29 +213,23 @@ def netlists():
     if set(devices) != set(CONNECTIONS):
         raise ValueError(f"design/sizes.json and cells/memcell.py name different devices: "
                          f"{sorted(set(devices) ^ set(CONNECTIONS))}")
-    lines = []
-    for name, nets in CONNECTIONS.items():
-        device = devices[name]
-        lines.append(f"{name} {nets} {MODELS[device['kind']]} w={device['w']:g}u l={device['l']:g}u ng=1")
-    lines.append("XHOLD Z M hold F S SB VDD VSS holdcore")
-    return {"memcell": (PORTS, lines)}
+    return {"memcell": (PORTS, drawn_lines(devices))}
 
 
 def drawn_lines(devices=None):
     """The devices as the layout draws them: every series gate and every dummy of the floorplan.
 
-    This is what LVS of the drawn cell compares with. It is not yet the
-    schematic of netlists/memcell.spice, because the pulse and array benches
-    lose their time step at the bias node with its dummies."""
+    holdcore's switches come in through its subcircuit, and only the dummies
+    of a folded inner switch are listed here."""
     devices = devices or design.load()["memcell"]["devices"]
     lines = []
-    for group, (kind, bulk, drawn) in rows_of(devices).items():
+    for group, (kind, bulk, drawn) in rows_of(devices, switches=False).items():
         for line in drawn:
             for row in line:
                 names = ", ".join(f"{letter} {device}" for letter, device in sorted(row["letters"].items()))
                 lines.append(f"* {row['name']}: {names}")
                 lines += row_netlist(f"{row['name']}_", kind, row["w"], row["l"], row["pattern"], row["devices"],
-                                     bulk)
+                                     bulk, row["dummy"])
     lines.append("XHOLD Z M hold F S SB VDD VSS holdcore")
 
     # a folded inner switch ends in a dummy at each side
@@ -199,74 +239,45 @@ def drawn_lines(devices=None):
         ends = ("M", "hold" if fingers % 2 else "M")
         for side, net in enumerate(ends, 1):
             lines.append(f"XS2_DUMMY{side} VSS VSS {net} VSS sg13_hv_nmos w={inner['w'] // fingers / 1000:g}u "
-                         f"l={inner['l'] / 1000:g}u ng=1")
+                         f"l={DUMMY / 1000:g}u ng=1")
     return lines
+
+
+def switch_fingers(width):
+    """Fingers of the inner switch.
+
+    A wide switch is folded into short fingers, so that its row keeps the
+    height of the rows beside it."""
+    return split(width, SWITCH_FINGER, "the inner switch's W")
 
 
 # ----------------------------------------------------------------------------
 # layout
 # ----------------------------------------------------------------------------
 
-def inside(block, ring):
-    """The x range within a ring's opening that a gate strap may be lengthened over."""
+def draw_group(block, group, kind, bulk, drawn, origin=(0, 0)):
+    """The rows of a group in one ring of its bulk's taps. Returns the row names line by line, and the ring."""
+    placed = place_rows(block, group, kind, bulk, drawn, origin, gap=ROW_SPACE)
+    names = [name for line in placed for name in line]
+    ring = guard(block, f"{group}_ring", TAPS[kind], names, net=bulk)
+    return placed, ring.name
+
+
+def opening(block, ring):
+    """The inner box of a ring."""
+    width = tap_width(block.tech)
     (x0, y0), (x1, y1) = block.box(ring)
-    band = tap_width(block.tech)
-    return ((x0 + band + 300, y0), (x1 - band - 300, y1))
-
-
-def lifted(block, strap):
-    """A gate strap lengthened upwards, so that a via pad lands clear of the switch's Metal2 straps."""
-    (x0, y0), (x1, y1) = strap
-    block.rect("Metal1", x0, y1 - 10, x1, y1 + LIFT)
-    return (x0, y1 + LIFT - 290), (x1, y1 + LIFT)
-
-
-def switch_fingers(width):
-    """Fingers of the inner switch.
-
-    A wide switch is folded into short fingers. Drawn as one tall finger it
-    makes the switch group tall, which moves the buses away from the T-switch
-    gates, and their risers then find no Metal3 room."""
-    return split(width, SWITCH_FINGER, "the inner switch's W")
-
-
-def switches(block, origin):
-    """holdcore's T-switch and inner switch, each in its rings. Returns router terminals."""
-    s = holdcore.sizes()
-    t = s["tgate"]
-    tech = block.tech
-    found = []
-    x, y = origin
-    for name, a, b, gate_n, gate_p in holdcore.TGATES:
-        parts = tgate(block, name, t["wn"], t["wp"], t["l"], origin=(x, y))
-        nmos, pmos, ptap, ntap = parts["parts"]
-        found += [(a, "Metal2", parts["a"], None), (b, "Metal2", parts["b"], None),
-                  (gate_n, "Metal1", lifted(block, parts["s"]), inside(block, ptap)),
-                  (gate_p, "Metal1", lifted(block, parts["sb"]), inside(block, ntap)),
-                  ("VSS", "Metal1", block.pin_box(ptap, "n"), None), ("VDD", "Metal1", block.pin_box(ntap, "n"), None)]
-        x = tech.snap(union([block.box(p) for p in parts["parts"]])[1][0] + GROUP_GAP + 2000)
-    fingers = switch_fingers(s["inner"]["w"])
-    hv_row(block, "s2", "n", s["inner"]["w"] // fingers, s["inner"]["l"], fingers, dummies=fingers > 1,
-           origin=(x, y))
-    ring = guard(block, "s2_ptap", "p", ["s2"], clearance=1500)
-
-    if fingers > 1:
-        tie_dummies(block, "s2", ring.name)
-    for column in range(fingers + 1):
-        found.append(("hold" if column % 2 else "M", "Metal1", block.pin_box("s2", f"sd{column}"), None))
-    found += [("S", "Metal1", lifted(block, block.pin_box("s2", "g")), inside(block, ring.name)),
-              ("VSS", "Metal1", block.pin_box(ring.name, "n"), None)]
-    return found
+    return (x0 + width, y0 + width), (x1 - width, y1 - width)
 
 
 def measure(group, kind, bulk, drawn):
     scratch = Block(f"measure_{group}")
-    ringed_rows(scratch, group, kind, bulk, drawn)
+    draw_group(scratch, group, kind, bulk, drawn)
     return scratch.extent()
 
 
 def footprint(devices=None):
-    """{group: um2} of every group drawn in its ring, wells included, and of holdcore's switches.
+    """{group: um2} of every group drawn in its ring, wells included.
 
     Their sum is the least area of the cell before packing and wiring."""
     devices = devices or design.load()["memcell"]["devices"]
@@ -274,25 +285,21 @@ def footprint(devices=None):
     for group, (kind, bulk, drawn) in rows_of(devices).items():
         (x0, y0), (x1, y1) = measure(group, kind, bulk, drawn)
         found[group] = (x1 - x0) * (y1 - y0) / 1e6
-    scratch = Block("measure_switches")
-    switches(scratch, (0, 0))
-    (x0, y0), (x1, y1) = scratch.extent()
-    found["switches"] = (x1 - x0) * (y1 - y0) / 1e6
     return found
 
 
-def pack(boxes, width):
-    """Lower left corners of boxes placed in shelves of the given width, tallest first."""
-    order = sorted(boxes, key=lambda name: -(boxes[name][1][1] - boxes[name][0][1]))
+def stack(boxes):
+    """Lower left corners of the groups' boxes in TIERS, GROUP_GAP apart."""
     corners = {}
-    x = y = shelf = 0
-    for name in order:
-        (x0, y0), (x1, y1) = boxes[name]
-        if x and x + (x1 - x0) > width:
-            x, y, shelf = 0, y + shelf + GROUP_GAP, 0
-        corners[name] = (x, y)
-        x += x1 - x0 + GROUP_GAP
-        shelf = max(shelf, y1 - y0)
+    y = 0
+    for tier in TIERS:
+        x = height = 0
+        for group in tier:
+            (x0, y0), (x1, y1) = boxes[group]
+            corners[group] = (x, y)
+            x += x1 - x0 + GROUP_GAP
+            height = max(height, y1 - y0)
+        y += height + GROUP_GAP
     return corners
 
 
@@ -302,27 +309,17 @@ def memcell():
     tech = block.tech
     groups = rows_of(devices)
 
-    # measured extents, packed in shelves no wider than the hold capacitor
+    # groups at their measured extents, tier on tier
     boxes = {group: measure(group, *groups[group]) for group in groups}
-    scratch = Block("measure_switches")
-    switches(scratch, (0, 0))
-    boxes["switches"] = scratch.extent()
-    cap = holdcore.sizes()["cap"]
-    cap_width, cap_height = array_size(cap["rows"], cap["columns"], cap["unit"])
-    areas = sum((x1 - x0) * (y1 - y0) for (x0, y0), (x1, y1) in boxes.values())
-    widest = max(x1 - x0 for (x0, _), (x1, _) in boxes.values())
-    corners = pack(boxes, max(cap_width, widest, int(math.sqrt(1.3 * areas))))
-
+    corners = stack(boxes)
     router = Router(block)
     for group, (kind, bulk, drawn) in groups.items():
         (x0, y0), _ = boxes[group]
         cx, cy = corners[group]
-        names, ring = ringed_rows(block, group, kind, bulk, drawn, origin=(tech.snap(cx - x0), tech.snap(cy - y0)))
-        terminals(block, router, names, ring, bulk)
-    (x0, y0), _ = boxes["switches"]
-    cx, cy = corners["switches"]
-    for net, layer, box, reach in switches(block, (tech.snap(cx - x0), tech.snap(cy - y0))):
-        router.add(net, layer, box, reach)
+        placed, ring = draw_group(block, group, kind, bulk, drawn, origin=(tech.snap(cx - x0), tech.snap(cy - y0)))
+        tied = tie_ends(block, placed, ring)
+        terminals(block, router, placed, opening(block, ring), bulk, tied)
+        router.add(bulk, "Metal1", block.pin_box(ring, "n"))
 
     # one thick-oxide region over every device
     devices_box = block.extent()
@@ -330,18 +327,28 @@ def memcell():
     block.rect("ThickGateOx", devices_box[0][0] - grow, devices_box[0][1] - grow,
                devices_box[1][0] + grow, devices_box[1][1] + grow)
 
-    # hold capacitor over the rows, bottom plate on VSS; the hold node leaves
-    # through a TopMetal1 tab past the bottom plate, and both buses run on
-    # tracks of their own to the vias up to the plates
+    # Hold capacitor over the rows, bottom plate on VSS. The hold node leaves
+    # through a TopMetal1 tab past the bottom plate, from the row of units
+    # nearest its terminals, and both buses run on tracks of their own to the
+    # vias up to the plates. The VSS bus may lie anywhere under the plate's
+    # first column, whose Metal5 runs the array's height.
+    cap = holdcore.sizes()["cap"]
+    cap_width, cap_height = array_size(cap["rows"], cap["columns"], cap["unit"])
     middle = (devices_box[0] + devices_box[1]) // 2
     origin = (tech.snap(middle[0] - cap_width / 2), tech.snap(middle[1] - cap_height / 2))
     pad_x = tab_x(block, origin[0] + cap_width + tech.rules["Mim_c"])
-    tab_y = (origin[1] + cap["unit"] // 2) // 500 * 500
-    plate_x, plate_y = tech.snap(origin[0] + cap["unit"] // 2), tab_y + 1000
+    pitch = cap["unit"] + UNIT_GAP
+    tabs = [y for k in range(cap["rows"]) for y in range(track(origin[1] + k * pitch + TOP_STRAP) + 500,
+                                                          origin[1] + k * pitch + cap["unit"] - TOP_STRAP, 500)]
+    tab_y = min(tabs, key=lambda y: abs(y - router.median("hold")))
+    plate_x = tech.snap(origin[0] + cap["unit"] // 2)
+    plates = [y for y in range(track(origin[1]) + 500, origin[1] + cap_height, 500) if y != tab_y]
+    plate_y = min(plates, key=lambda y: abs(y - router.median("VSS")))
     buses = router.route(fixed={"hold": tab_y, "VSS": plate_y}, reach={"hold": [pad_x], "VSS": [plate_x]})
 
     plates = cmim_array(block, cap["rows"], cap["columns"], cap["unit"], origin)
-    unit = next(u for u in plates["units"] if u[1][0] == plates["top"][1][0] and u[0][1] == origin[1])
+    unit = next(u for u in plates["units"] if u[1][0] == plates["top"][1][0]
+                and u[0][1] <= tab_y - TOP_STRAP // 2 and u[1][1] >= tab_y + TOP_STRAP // 2)
     top_plate_tab(block, unit, pad_x, tab_y)
     block.via("Metal4", "Metal5", plate_x, plate_y, area=False)
 

@@ -10,7 +10,7 @@ from ..primitives.rings import tie_dummies
 
 # test sizes in nm
 ROW = dict(w=2000, l=450, nf=4)
-PROW = dict(w=2000, l=400, nf=4)
+PROW = dict(w=2000, l=450, nf=4)
 TGATE = dict(wn=1000, wp=2000, l=450)
 CMIM = dict(rows=2, columns=2, unit=10000)
 RING_DEVICE = dict(w=1000, l=450)

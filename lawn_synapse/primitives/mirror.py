@@ -4,7 +4,7 @@
 
 from ..tech.templates import SizeError, tap_width
 from .block import union
-from .groups import pmos_implant
+from .groups import pmos_implant, to_ring
 from .mos import device_row, row_core, row_netlist, row_params
 from .rings import guard
 
@@ -35,17 +35,6 @@ def netlist(prefix, kind, w, l, lc, pattern):
     mirror, cascode = mirror_devices(pattern, rail)
     return (row_netlist(f"{prefix}M", kind, w, l, pattern, mirror, rail)
             + row_netlist(f"{prefix}C", kind, w, lc, pattern, cascode, rail))
-
-
-def to_ring(block, pin, ring, side):
-    """A Metal1 rail run sideways into the tap ring."""
-    (x0, y0), (x1, y1) = pin
-    (rx0, _), (rx1, _) = block.box(ring)
-    width = tap_width(block.tech)
-    if side == "left":
-        block.rect("Metal1", rx0 + width // 2, y0, x0 + 10, y1)
-    else:
-        block.rect("Metal1", x1 - 10, y0, rx1 - width // 2, y1)
 
 
 def cascoded_mirror(block, prefix, kind, w, l, lc, pattern, origin=(0, 0)):

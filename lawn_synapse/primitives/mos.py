@@ -27,21 +27,28 @@ def strap(block, part, columns, y, layer="Metal2", net=None):
     return min(xs), max(xs)
 
 
-def device_row(block, name, kind, w, l, pattern, devices, bulk, active=(0, 0)):
+def device_row(block, name, kind, w, l, pattern, devices, bulk, active=(0, 0), dummy=None, tie=None):
     """One diffusion holding the fingers of several devices in the order of pattern.
 
     devices maps a letter to its (drain, gate, source) nets, and 'D' in the
-    pattern is a dummy gate tied to bulk. Sizes in nm, W and L per finger.
-    The diffusion's lower left corner is placed at active."""
-    params = row_params(kind, w, l, pattern, devices, bulk)
+    pattern is a dummy gate tied to bulk, of length dummy if given, else l.
+    Dummies tie to a rail below the row, or beside the gate bar with tie
+    'top'. Sizes in nm, W and L per finger. The diffusion's lower left
+    corner is placed at active."""
+    params = row_params(kind, w, l, pattern, devices, bulk, dummy, tie)
     core = row_core(block.tech, **params)
     origin = (active[0] + int(core[0][0]), active[1] + int(core[0][1]))
     return block.place(name, "hv_rows", origin, **params)
 
 
-def row_params(kind, w, l, pattern, devices, bulk):
-    return dict(kind=kind, w=w, l=l, pattern=pattern, bulk=bulk,
-                devices={letter: tuple(nets) for letter, nets in devices.items()})
+def row_params(kind, w, l, pattern, devices, bulk, dummy=None, tie=None):
+    params = dict(kind=kind, w=w, l=l, pattern=pattern, bulk=bulk,
+                  devices={letter: tuple(nets) for letter, nets in devices.items()})
+    if dummy is not None:
+        params["dummy"] = dummy
+    if tie is not None:
+        params["tie"] = tie
+    return params
 
 
 def row_core(tech, **params):
@@ -53,13 +60,16 @@ def row_core(tech, **params):
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 
 
-def row_netlist(prefix, kind, w, l, pattern, devices, bulk):
+def row_netlist(prefix, kind, w, l, pattern, devices, bulk, dummy=None):
     """SPICE lines of a device row: one instance for each device, one for each dummy.
 
     A device drawn as series units takes one instance for each gate, and the
-    inner nets of its units are named after the prefix (XTA1_2)."""
-    from ..tech.rows import plan, stack
+    inner nets of its units are named after the prefix (XTA1_2). Dummies
+    carry their own L when dummy is given."""
+    from .. import tech as technology
+    from ..tech.rows import dummy_length, plan, stack
     fingers, columns = plan(pattern, devices, bulk)
+    dummy = dummy_length(technology.default(), row_params(kind, w, l, pattern, devices, bulk, dummy))
     inner = {column.net: f"{prefix}{column.net.replace('.', '_')}" for column in columns if column.inner}
     model = MODELS[kind]
     size = f"w={w / 1000:g}u l={l / 1000:g}u"
@@ -79,5 +89,6 @@ def row_netlist(prefix, kind, w, l, pattern, devices, bulk):
                          f"{model} {size} ng=1")
     dummies = [finger for finger in fingers if finger.device is None]
     for k, finger in enumerate(dummies, 1):
-        lines.append(f"X{prefix}DUMMY{k} {finger.left} {bulk} {finger.right} {bulk} {model} {size} ng=1")
+        lines.append(f"X{prefix}DUMMY{k} {finger.left} {bulk} {finger.right} {bulk} {model} "
+                     f"w={w / 1000:g}u l={dummy / 1000:g}u ng=1")
     return lines

@@ -17,6 +17,7 @@ DUMMY = "D"
 TRACK_MARGIN = 145
 TRACK_PITCH = 500
 MOST_RUNS = 16
+LANDING = 500        # Metal2 pad of a router's via stack on a Metal1 pin
 
 Finger = namedtuple("Finger", "device gate left right unit")
 Column = namedtuple("Column", "net bulk inner", defaults=(False,))
@@ -146,6 +147,20 @@ def straps(devices, columns):
 # shapes
 # ----------------------------------------------------------------------------
 
+def dummy_length(tech, params):
+    """L of the dummy gates in nm: the row's own unless a dummy length is given."""
+    l, dummy = params.get("l"), params.get("dummy")
+    if dummy is None:
+        return l
+    # Gat.a4 lets a pmos gate be shorter, but the hv model cards start at Gat.a3 for both kinds
+    least = tech.rules["Gat_a3"]
+    if not isinstance(dummy, int) or dummy < least:
+        raise SizeError(f"dummy L of {dummy} nm is under {least} nm, the least hv gate length (Gat.a3)")
+    if dummy % tech.grid:
+        raise SizeError(f"dummy L {dummy} nm must lie on the {tech.grid} nm grid")
+    return dummy
+
+
 def row_geometry(tech, params):
     r = tech.rules
     pattern, devices, bulk = params.get("pattern"), params.get("devices") or {}, params.get("bulk")
@@ -154,15 +169,49 @@ def row_geometry(tech, params):
     fingers, columns = plan(pattern, devices, bulk)
     g = mos_geometry(tech, {"kind": params.get("kind"), "w": params.get("w"), "l": params.get("l"),
                             "nf": len(fingers)})
+
+    # a dummy of its own length takes a pitch of its own
+    dummy = dummy_length(tech, params)
+    lengths = [dummy if finger.device is None else g["l"] for finger in fingers]
+    edge = g["columns"][0]
+    x = [edge]
+    for length in lengths:
+        x.append(x[-1] + length + 2 * r["Cnt_f"] + r["Cnt_a"])
+    g.update(columns=x, width=x[-1] + edge, lengths=lengths, dummy=dummy)
     nets = straps(devices, columns)
     tracks = (g["w"] - 2 * TRACK_MARGIN) // TRACK_PITCH + 1
     if len(nets) > tracks:
         raise SizeError(f"W of {g['w']} nm holds {tracks} source/drain straps, and pattern {pattern!r} "
                         f"needs {len(nets)} ({', '.join(nets)})")
     gates = list(dict.fromkeys(f.gate for f in fingers if f.device))
-    gap = max(r["Gat_d"], r["Cnt_e"] - r["Cnt_d"], r["M1_b"] - (r["Cnt_d"] - r["M1_c1"]), r["Gat_c"] + r["Gat_b"])
+
+    # Dummies tied at the top take their contacts beside the gate bar, so a
+    # row of one gate net needs no rail below, and its bar clears the
+    # diffusion by Cnt.e and M1.b alone. With a second gate net the bar above
+    # still passes over the end caps of the fingers below (Gat.c + Gat.b).
+    tie = params.get("tie", "rail")
+    if tie not in ("rail", "top"):
+        raise SizeError(f"dummies tie to the 'rail' below or at the 'top', not {tie!r}")
+    lead = len(pattern) - len(pattern.lstrip(DUMMY))
+    trail = len(pattern) - len(pattern.rstrip(DUMMY))
+    if tie == "top" and DUMMY in pattern[lead:len(pattern) - trail]:
+        raise SizeError(f"pattern {pattern!r}: dummies tied at the top stand at the row's ends only")
+    gap = max(r["Gat_d"], r["Cnt_e"] - r["Cnt_d"], r["M1_b"] - (r["Cnt_d"] - r["M1_c1"]))
+    if tie == "rail" or len(gates) > 1:
+        gap = max(gap, r["Gat_c"] + r["Gat_b"])
+
+    # A via landed on the bar has a Metal2 pad of LANDING. It keeps Mn.b from
+    # the top strap's pads, or in a row without straps from the pad of a via
+    # landed on the middle of a strip.
+    bar = r["Cnt_a"] + 2 * r["Cnt_d"]
+    if nets:
+        pad = TRACK_MARGIN + (len(nets) - 1) * TRACK_PITCH + r["V1_a"] // 2 + r["V1_c1"]
+    else:
+        least = min(0, g["w"] - tech.snap_up(r["M1_d_um2"] * 1e6 / max(r["V1_a"] + 2 * r["V1_c"], r["M1_a"])))
+        pad = tech.snap_up((least + g["w"]) / 2) + LANDING // 2
+    gap = max(gap, pad + r["Mn_b"] + LANDING // 2 - bar // 2 - g["w"])
     g.update(pattern=pattern, fingers=fingers, sd_columns=columns, straps=nets, gate_nets=gates, gap=gap,
-             bar=r["Cnt_a"] + 2 * r["Cnt_d"])
+             bar=bar, tie=tie, lead=lead, trail=trail)
     return g
 
 
@@ -186,17 +235,20 @@ def row_shapes(tech, params):
     gate_x = [(columns[k] + columns[k + 1]) // 2 for k in range(len(fingers))]
     low_bar = (-gap - bar, -gap)
     high_bar = (w + gap, w + gap + bar)
+    top = g["tie"] == "top"
     rail = (low_bar[0] + r["Cnt_d"] - r["M1_c1"], low_bar[1] - r["Cnt_d"] + r["M1_c1"])
+    if top:
+        rail = (high_bar[0] + r["Cnt_d"] - r["M1_c1"], high_bar[1] - r["Cnt_d"] + r["M1_c1"])
 
     # diffusion, the first shape, which Block.active reads
     s.rect("Activ", 0, 0, g["width"], w)
 
-    # source/drain strips; bulk columns reach down to the dummy rail, and
-    # strips of a narrow row grow downwards to the Metal1 area rule
+    # source/drain strips; bulk columns reach the dummy ties, and strips of a
+    # narrow row grow downwards to the Metal1 area rule
     least = min(0, w - tech.snap_up(r["M1_d_um2"] * 1e6 / strip))
     for k, (x, column) in enumerate(zip(columns, nets)):
-        bottom = rail[0] if column.bulk else least
-        s.rect("Metal1", x - strip // 2, bottom, x + strip // 2, w)
+        bottom = rail[0] if column.bulk and not top else least
+        s.rect("Metal1", x - strip // 2, bottom, x + strip // 2, rail[1] if column.bulk and top else w)
         cut_array(tech, s, "Cont", x - contact // 2, r["Cnt_c"], x + contact // 2, w - r["Cnt_c"],
                   contact, r["Cnt_b"])
         s.pin(f"col{k}", "Metal1", x - strip // 2, bottom, x + strip // 2, w, net=column.net)
@@ -205,12 +257,14 @@ def row_shapes(tech, params):
 
     # gate fingers: the first gate net has its bar above, the second below
     sides = {net: side for net, side in zip(g["gate_nets"], ("top", "bottom"))}
-    for finger, x in zip(fingers, gate_x):
-        if finger.device is None or sides[finger.gate] == "bottom":
+    for finger, x, length in zip(fingers, gate_x, g["lengths"]):
+        if finger.device is None and top:
+            low, high = -endcap, high_bar[1]
+        elif finger.device is None or sides[finger.gate] == "bottom":
             low, high = low_bar[0], w + endcap
         else:
             low, high = -endcap, high_bar[1]
-        s.rect("GatPoly", x - l // 2, low, x + l // 2, high)
+        s.rect("GatPoly", x - length // 2, low, x + length // 2, high)
     for net, side in sides.items():
         xs = [x for finger, x in zip(fingers, gate_x) if finger.device and finger.gate == net]
         y0, y1 = high_bar if side == "top" else low_bar
@@ -223,16 +277,16 @@ def row_shapes(tech, params):
         s.pin(f"g_{net}", "Metal1", xs[0] - reach, m0, xs[-1] + reach, m1, net=net)
 
     # dummy gates tie to a Metal1 rail below the row, which joins the bulk
-    # columns; with a gate bar below, the rail stops short of it at each end
+    # columns; with a gate bar below, the rail stops short of it at each end.
+    # Dummies tied at the top have a short rail of their own at each end.
     dummies = [x for finger, x in zip(fingers, gate_x) if finger.device is None]
     for x in dummies:
-        middle = (low_bar[0] + low_bar[1]) // 2
+        middle = (high_bar[0] + high_bar[1]) // 2 if top else (low_bar[0] + low_bar[1]) // 2
         s.rect("Cont", x - contact // 2, middle - contact // 2, x + contact // 2, middle + contact // 2)
     half = max(contact // 2 + r["M1_c1"], strip // 2)
     groups = {}
-    if "bottom" in sides.values():
-        lead = len(g["pattern"]) - len(g["pattern"].lstrip(DUMMY))
-        trail = len(g["pattern"]) - len(g["pattern"].rstrip(DUMMY))
+    if "bottom" in sides.values() or top:
+        lead, trail = g["lead"], g["trail"]
         if lead:
             groups["bulk_left"] = (columns[0], gate_x[lead - 1])
         if trail:

@@ -2,60 +2,41 @@
 
 ## 1. Design
 
-The memcell layout is drawn by lawn_synapse/cells/memcell.py from the project's primitives and from design/sizes.json. The devices are placed in groups, and each group is a set of device rows inside one ring of its bulk's taps. Matched devices share a row in a common-centroid or interdigitated pattern with dummies at the row ends. A device longer than 10 um is drawn as units of gates in series, each gate at most 10 um long and on the 5 nm grid. `memcell.drawn_lines()` writes the devices from the same floorplan, with every series gate and every dummy, so that LVS compares like with like. holdcore's T-switch and inner switch are drawn flat in the cell with their own rings, and the 2 pF cap_cmim array lies over the device rows with its bottom plate on VSS. Every net is joined by vertical Metal3 risers to one horizontal Metal4 bus (lawn_synapse/primitives/router.py), and the ports and the hold node are labelled on their buses.
+The memcell layout is drawn by lawn_synapse/cells/memcell.py from the project's primitives and from design/sizes.json. The devices are placed in rows, the rows in lines, and the lines of one bulk inside one ring of that bulk's taps. Every NMOS sits in one ptap ring on VSS, and the PMOS on VDD in one ntap ring. XLS (bulk VG) and XCH (bulk Z) keep n-wells of their own, each in its own ntap ring. holdcore's T-switches and inner switch S2 are drawn flat as single fingers in the shared rings, beneath the hold capacitor.
 
-The groups are listed below with their drawn area, ring and wells included, as `memcell.footprint()` measures them on the sizes of this commit. The gate area is W x L of the devices placed in the group.
+A device longer than 10 um is drawn as equal gates in series, each on the 5 nm grid. Matched devices share rows in common-centroid or cross-coupled patterns: the tails XT1 and XT2, the sinks XNA and XNP and the drive pair XLC and XLD are cross-coupled over two lines, the loads XD1 with XPA and XD2 with XPP are ABBA on one diffusion, XPN and XPB are AB beside BA, and the input pair XM1 and XM2 is four islands in ABBA order. Every row of two or more gates ends in dummies of 0.45 um (Gat.a3), whatever the L of the row. The dummies are tied to the bulk beside the gate bar at the top of the row, so a row of one gate net needs no rail below it. The ties at the outer ends of a line run into the ring on Metal1, and the others reach the bulk's bus through the router. `memcell.drawn_lines()` writes the devices from the same floorplan, with every series gate and every dummy, and netlists/memcell.spice holds them.
 
-| group | devices | bulk | gate area (um2) | drawn area (um2) |
-|---|---|---|---|---|
-| pair | XM1, XM2 in four islands, cross-coupled | VSS | 116 | 446 |
-| bias | XT1 and XT2 (ABBA), XB0, XB1 | VSS | 600 | 2,013 |
-| bridge | XRA and XRB, XCTL | VSS | 212 | 933 |
-| sink | XNA and XNP (ABBA), XNB and XNN | VSS | 516 | 1,876 |
-| write_n | XWE1 and XWC, XWE2 and XWS, XFL1 and XFL2, XCL, XINN | VSS | 26 | 303 |
-| load | XD1 and XPA (ABBA), XD2 and XPP (ABBA), XPN and XPB | VDD | 397 | 1,488 |
-| drive | XLC and XLD (ABBA) | VDD | 256 | 949 |
-| shift | XLS in its own well | VG | 160 | 534 |
-| write_p | XB2 and XFT, XF1 and XF2, XW1 and XW2, XWD and XWU, XWT, XINP | VDD | 44 | 445 |
-| clamp | XCH in its own well | Z | 8 | 53 |
-| switches | holdcore's S1, S3, S4 and S2 | VSS, VDD | | 168 |
-| total | | | 2,336 | 9,207 |
+The groups are stacked from the bottom: XLS and XCH side by side, then the NMOS ring, then the PMOS ring, 1.3 um apart. A single finger keeps 5 um of space on either side, so that its two strips and its gate find Metal3 tracks of their own. Every net is joined by vertical Metal3 risers to one horizontal Metal4 bus (lawn_synapse/primitives/router.py). The 2 pF cap_cmim array (2 x 2 units of 18.4 um) lies over the rows between Metal5 and TopMetal1 with its bottom plate on VSS. The hold node leaves it through a TopMetal1 tab from the row of units nearest the hold terminals. The ports and the hold node are labelled at the left ends of their buses.
 
-The sum of the groups is the least area of the cell before packing and wiring, and `python -m lawn_synapse.sizing` prints it against the area row. The drawn cell spans about 14,060 um2 on these sizes (its extent with wells and implants, as the generator measures it). On the earlier sizes (input pair 36 um by 3 um, bridge devices 2 um by 40 um) the groups drew 9,471 um2 and signoff measured the cell at 15,018 um2, 3.75 times the 4000 um2 of the area row. The long devices cost most: a row adds about 1.3 um of gate bar and dummy rail to its height whatever its W, and each ring adds 1.6 um to each side of its group, so a device of W 2 um to 4 um by L 30 um to 80 um draws three to four times its gate area. The cell cannot fit its area row with these sizes, and the sizing must shrink the long devices before the layout is drawn again.
+The groups are listed below with their gate area and their drawn area, ring and wells included, as `memcell.footprint()` measures them on the sizes of design/sizes.json.
 
-## 2. Checks
+| group | devices | bulk | lines | gate area (um2) | drawn area (um2) |
+|---|---|---|---|---|---|
+| nmos | every NMOS of the cell, S1N, S3N, S4N and S2 | VSS | 10 | 565 | 1,438 |
+| pmos | every PMOS on VDD, S1P, S3P and S4P | VDD | 7 | 636 | 1,365 |
+| shift | XLS | VG | 1 | 76 | 186 |
+| clamp | XCH, two fingers of 4 um | Z | 1 | 8 | 57 |
+| total | | | | 1,285 | 3,046 |
 
-The drawn cell was run through `signoff run signoff/memcell.toml` once, outside CI and on the earlier sizes, with the cell's layout and `parasitics = "rc"` in a working copy of that file (signoff 1.6c, 2026-12-23, four cores). In that run netlists/memcell.spice held the devices of `memcell.drawn_lines()`. It was clean in DRC and LVS (189 devices and 7 ports match) and its extraction carried 1,152 fF and 1,319 resistors of wiring. `make check-layout` is clean on it, and CI builds it and runs that check on every commit. signoff/memcell.toml still holds the specification to the schematic, because the cell does not fit and its extracted benches overrun the CI budget (section 3).
+## 2. Footprint
 
-The rows of that run are listed below. A row marked as aborted had runs that ngspice stopped with a time step too small at the bias node (IBIAS, the node ib of the benches) on the extracted netlist.
+The drawn cell spans 49.12 um by 68.76 um, 3,377 um2, which is 1.109 times the sum of its groups. This ratio is kept as `memcell.PACKING`, and `python -m lawn_synapse.sizing` prints the sum of the groups, the ratio and their product against the 4000 um2 area row. A test in tests/test_memcell_layout.py builds the cell and holds that product within 10 % of the drawn extent.
 
-| row | limit | extracted, worst | corner | state |
-|---|---|---|---|---|
-| gmax_gmin | at least 4 | 15.2 | ss_hot | met at four corners, aborted at fs_cold |
-| gmin | at least 0.01 uS | 0.125 uS | sf_hot | met at four corners, aborted at fs_cold |
-| zero_cross | below 2 % | 0.103 % | fs_cold | met |
-| retention | at most 2 % | 1.32 % | fs_cold | met |
-| mismatch | sigma at most 2 % | 1.63 % | ss_hot | met (1.33 % tt, 1.08 % ff_cold) |
-| supply | at most 50 uA | 16.1 uA | ff_cold | met at four corners, aborted at fs_cold |
-| area | at most 4000 um2 | 15,018 um2 | | not met |
-| lobe_fall | at least 1.1 | 1.43 | sf_hot | met |
-| steps_inc, steps_dec | at least 16 | | | aborted at three corners of five |
-| array_wrong, array_disturb | 0 cells, at most 2 % | 0 cells, 0.0097 % | tt | aborted at ff_cold and fs_cold |
-| s_rise_dump (stretch) | at most 0.4 % | 0.109 % | sf_hot | met |
-| write_direction (stretch) | 0 trains | | | 6 of 120 runs aborted |
+Most of the area above the gate area goes to the rows themselves. A row of one gate net adds 0.64 um to its W (0.18 um of end cap below, 0.46 um of gate bar above) and 0.3 um of space to the next line, so a 10 um row of W 1.45 um to 2 um draws 1.5 to 1.7 times its gate area. Each ring adds 0.8 um to each side of its group, and 0.62 um more of NWell for a PMOS group. The line of single fingers in the NMOS ring and the right part of the tier of XLS and XCH are mostly empty.
 
-The same devices fail as a schematic too. With the series gates and dummies in netlists/memcell.spice, a schematic run of every row lost its time step at the bias node in the pulse bench at tt, and the pulse runs at ff_cold and fs_cold and the array run at fs_cold ended within seconds. With the dummies removed, the pulse bench at tt ran to its end (steps_dec 77 pulses, `signoff sim signoff/memcell.toml pulse --corner tt --schematic`). netlists/memcell.spice therefore still holds one instance for each device, and the drawn devices stand apart from it until the bias node converges with its dummies.
+## 3. Checks
 
-## 3. Run time
+The cell was run through `signoff run signoff/memcell.toml --only drc,lvs -j 2` (signoff 1.6c) in a working copy in which the memcell entry had its layout and `parasitics = "rc"`. DRC was clean and LVS matched for memcell and holdcore, and signoff gave memcell.area_um2 as 3377.5. `make check-layout` and `make check-geometry` pass on the cell. signoff/memcell.toml still holds the specification to the schematic.
 
-The whole extracted run took 52 min 46 s of wall time on four cores, 209 min of CPU time, against the 30 min on two cores that the budget gives a full memcell run. The same benches on the schematic took 249 s on two cores in CI. The time of one run on the extracted cell is listed below against the schematic.
+The planted faults that touch the layout are listed below, with what each gave in a patched copy of the tree.
 
-| bench | extracted, one run | schematic, one run |
+| patch | change | result |
 |---|---|---|
-| window | 25 s to 85 s | about 12 s (fs_cold) |
-| hyst | 3.1 min to 7.5 min | |
-| retention | 2.6 min to 3.0 min | |
-| mc_pair | about 12 s a sample | |
-| write_mc | 15 s to 60 s a sample | |
+| tests/faults/memcell_missing_dummy.patch | row b0 drawn as AD | check-layout: "no dummy at its left end" |
+| tests/faults/memcell_removed_guard_ring.patch | no ptap ring around the NMOS rows | check-layout: "not inside a closed ptap ring" on 82 gates |
+| tests/faults/missized_pair_device.patch | XNA at W/5 and L/5, in a row of its own | builds, DRC clean, LVS matches (3340 um2) |
+| tests/faults/widened_hold_switch.patch | S2 30 um wide, 30 fingers | builds, DRC clean, LVS matches (4520 um2) |
 
-The schematic column holds only the run that was timed on its own. The cost per time point of the extracted cell is not yet derived, because the benches other than pulse do not print their count of time points.
+## 4. Earlier floorplan
+
+The floorplan before this one drew ten groups, each in its own ring, with dummies of the full row length, and packed them in shelves. On the sizes before the present ones it measured 15,018 um2 in signoff, and its extracted run is recorded in this file at commit 8eb9724. Those figures do not describe the present layout, which has not been through the extracted benches.
