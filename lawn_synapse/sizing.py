@@ -30,11 +30,6 @@ MEMCELL = {
     "XB1": ("n", 0.3, 20.0),
     "XB2": ("p", 5.6, 1.0),
 
-    # decoupling of the bias node: an inverted channel on VSS under a gate
-    # on IBIAS, about 1 pF. Without it the pulse bench loses its time step at
-    # IBIAS on S edges at fs_cold and ff_cold.
-    "XCB": ("n", 21.6, 10.0),
-
     # transconductor: input pair, tails at about 4 uA, split triode bridge
     "XM1": ("n", 13.2, 2.2),
     "XM2": ("n", 13.2, 2.2),
@@ -298,7 +293,7 @@ def breakdown(found):
         cells = "".join(f"{found[name][f'sigma {group}'] * 100:10.3g}" for name in corners)
         lines.append(f"{group:34s}{first[f'area {group}']:10.0f}{cells}")
     rest = first["gate_area"] - sum(first[f"area {group}"] for group, _ in analysis.GROUPS)
-    lines.append(f"{'write, follower, clamps, decoupling':34s}{rest:10.0f}" + "".join(f"{0:10.3g}" for _ in corners))
+    lines.append(f"{'write, follower, clamps, inverter':34s}{rest:10.0f}" + "".join(f"{0:10.3g}" for _ in corners))
     cells = "".join(f"{found[name]['pair_sigma'] * 100:10.3g}" for name in corners)
     lines.append(f"{'every device':34s}{first['gate_area']:10.0f}{cells}")
     return "\n".join(lines)

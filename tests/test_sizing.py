@@ -81,13 +81,13 @@ def test_mismatch_groups_by_hand(typical, devices):
     hand = 2 * error * typical["i0"] / (typical["g_mid"] * 0.5)
     assert typical["sigma tails"] == pytest.approx(hand, rel=1e-9)
     # the groups add in squares to the pair sigma, and leave out only the
-    # write stage, follower, clamps, inverter and the bias decoupling: XCB at
-    # 216 um2, XW1, XW2 and XCH at 8 um2, ten devices at 4 um2, XFT at 5.6 um2,
-    # XWT at 3 um2, XCL at 2 um2 and 2 x 0.36 um2, so 291.32 um2
+    # write stage, follower, clamps and inverter: XW1, XW2 and XCH at 8 um2,
+    # ten devices at 4 um2, XFT at 5.6 um2, XWT at 3 um2, XCL at 2 um2 and
+    # 2 x 0.36 um2, so 75.32 um2
     total = math.sqrt(sum(typical[f"sigma {group}"] ** 2 for group, _ in analysis.GROUPS))
     assert total == pytest.approx(typical["pair_sigma"], rel=1e-9)
     grouped = sum(typical[f"area {group}"] for group, _ in analysis.GROUPS)
-    assert typical["gate_area"] - grouped == pytest.approx(216 + 3 * 8 + 10 * 4 + 5.6 + 3 + 2 + 2 * 0.36, abs=1e-9)
+    assert typical["gate_area"] - grouped == pytest.approx(3 * 8 + 10 * 4 + 5.6 + 3 + 2 + 2 * 0.36, abs=1e-9)
 
 
 def test_mismatch_grows_as_the_read_current_falls(devices):
@@ -211,7 +211,7 @@ def test_areas(typical):
     assert typical["mim_area"] == pytest.approx(4 * 18.4 ** 2)
     hand = sum(device["w"] * device["l"] for device in sizing.sizes()["memcell"]["devices"].values())
     assert typical["gate_area"] == pytest.approx(hand)
-    assert typical["gate_area"] == pytest.approx(1498.0, abs=0.01)
+    assert typical["gate_area"] == pytest.approx(1282.0, abs=0.01)
 
 
 # ----------------------------------------------------------------------------

@@ -21,7 +21,6 @@ CONNECTIONS = {
     "XB0": "IBIAS IBIAS VSS VSS",
     "XB1": "VBP IBIAS VSS VSS",
     "XB2": "VBP VBP VDD VDD",
-    "XCB": "VSS IBIAS VSS VSS",
     "XM1": "D1 P S1 VSS",
     "XM2": "D2 N S2 VSS",
     "XT1": "S1 IBIAS VSS VSS",
@@ -95,8 +94,7 @@ FLOORPLAN = (
         (("deg", "DABD", {"A": "XRA", "B": "XRB"}), ("b1", "DAD", {"A": "XB1"})),
         (("s1n", "A", {"A": "S1N"}), ("s3n", "A", {"A": "S3N"}), ("s4n", "A", {"A": "S4N"}),
          ("s2", "A", {"A": "S2"}), ("inn", "A", {"A": "XINN"}), ("cl", "A", {"A": "XCL"})),
-        (("nb", "DABD", {"A": "XNB", "B": "XNN"}),),
-        (("cb", "DAAAAD", {"A": "XCB"}),))),
+        (("nb", "DABD", {"A": "XNB", "B": "XNN"}),))),
     ("pmos", "p", "VDD", (
         (("lc1", "DABD", {"A": "XLC", "B": "XLD"}),),
         (("wt", "DAD", {"A": "XWT"}), ("s1p", "A", {"A": "S1P"}), ("s3p", "A", {"A": "S3P"}),
@@ -128,8 +126,8 @@ SWITCH_FINGER = 1000  # nm of one finger of the inner switch
 LONE_SPACE = 5000
 
 # Drawn extent over the sum of the groups. Measured on the first routed
-# drawing of this floorplan, before the bias decoupling XCB was added: 3377 um2
-# drawn (signoff's memcell.area_um2 3377.5) over 3046 um2 of groups.
+# drawing of this floorplan on the sizes of design/sizes.json: 3377 um2 drawn
+# (signoff's memcell.area_um2 3377.5) over 3046 um2 of groups.
 PACKING = 1.109
 
 
