@@ -14,6 +14,10 @@ VPB pb n 0.5
 XA pa n s vcm vdd 0 iba memcell
 XB pb n s vcm vdd 0 ibb memcell
 
+* KLU solves the matrix. With the default sparse solver the operating point
+* of some ff_cold mismatch samples does not converge, and ngspice's transient
+* fallback then drops the .ic of the hold node.
+.options klu
 .ic v(xa.hold) = {vmid} v(xb.hold) = {vmid}
 .tran 0.1u 20u
 

@@ -28,6 +28,10 @@ VP p p3 0
 VS s 0 pulse(0 {vdd} {ta} {edge} {edge} {width} {period} {pulses})
 VS2 s2 s pulse(0 {vdd} {tc} {edge} {edge} {width} {period} {pulses})
 XDUT p n s2 vcm vdd 0 ib memcell
+* KLU solves the matrix. With the default sparse solver the operating point
+* of some ff_cold mismatch samples does not converge, and ngspice's transient
+* fallback then drops the .ic of the hold node.
+.options klu
 .ic v(xdut.hold) = {vmid}
 
 .csparam pulses = {pulses}

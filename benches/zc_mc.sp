@@ -11,6 +11,10 @@ CB ib 0 {cbias}
 VP p n sin(0 1 {freq})
 VS s 0 {vdd}
 XDUT p n s vcm vdd 0 ib memcell
+* KLU solves the matrix. With the default sparse solver the operating point
+* of some ff_cold mismatch samples does not converge, and ngspice's transient
+* fallback then drops the .ic of the hold node.
+.options klu
 .ic v(xdut.hold) = {vmid}
 
 * two periods in steps of at most 1 us, about 2,000 time points

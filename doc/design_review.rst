@@ -348,3 +348,60 @@ doc/memcell_revision.md proposes a revised cell, a resistor into a current conve
      - Return both signs through one device type, with a pedestal that a matched path removes, and long devices whose drain voltage matches Z.
 
 The reviewer also found that 735 squares of rhigh at 0.5 um give 1.19 Mohm at tt, not 1.0 Mohm, and counted about 25 uA of supply where the plan gave 12 uA. The reviewer did not check the S-edge charge, the level shift, retention, lobe_fall, area or the array rows, and simulated single devices only.
+
+7. Review of the re-sizing plan
+===============================
+
+The first drawn memcell measured 14,056 um2 with devices of L 25 to 80 um, outside the hv model card's range. The cell was re-sized within that range at uA current density (lawn_synapse/sizing.py, which derives the tails, the XB1 branch, the write tail and the bridge width from current and G(mid) targets) and drawn in a compact floorplan (doc/memcell_layout.md). The review of that plan found the five cases below. Each row names what was run for it in this revision. The pulse and write_mc runs are ``signoff sim`` runs of this configuration on the schematic, which since this revision holds every series gate and every drawn dummy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 26 42
+
+   * - id
+     - failing case
+     - fix
+     - covered by, and the state
+   * - RR-1
+     - With the study's sizes the pulse bench stopped at node ib on an S falling edge at fs_cold (10.1 ms), and in 3 of 20 fs_cold and 4 of 20 ff_cold samples.
+     - Pulse and write_mc at all five corners and in every sample, with the drawn dummies, before drawing. The node is to be stiffened in the cell, never by a looser tolerance.
+     - Open. write_mc ran 40 samples at each of the five corners (200 runs) and none stopped. The pulse bench stopped at ib in every form that was run, always within 130 ns of an S edge, rising or falling: with stacks and dummies of full length, 1 of 20 fs_cold samples and 4 of 20 ff_cold samples (the nominal runs went through); with the 0.45 um dummies of the drawn cell, 7 of 42 runs at fs_cold and ff_cold, the nominal fs_cold run among them (6.60 ms). A MOS capacitor of 21.6 um by 10 um on IBIAS (XCB, about 1 pF) left 9 of 42 runs stopped, the nominal ff_cold run among them (6.00 ms), so it was taken out again. The stopped ff_cold run went through to 6.03 ms with any one of these changes: 1 pF more on the bench's bias line, XCB removed, the 0.45 um dummy at IBIAS removed, or the tails drawn as single 20 um devices. The stop moves with any small change of the netlist, so it is numerical at that node rather than an S-edge coupling large enough to stiffen against, and its cause is not found.
+   * - RR-2
+     - One input device at W/2 and L/2 gives only 1.21 % at tt and 1.34 % at ss_hot, because the input device carries 0.24 % of sigma.
+     - The patch scales the device with the largest share, the sink-mirror diode XNA, at W/5 and L/5.
+     - Fixed. ``python -m lawn_synapse.sizing`` names XNA (with XNP) as the largest share, 0.36 % at tt and 0.42 % at ss_hot, and predicts 2.79, 3.31 and 2.43 % at tt, ss_hot and ff_cold with the patch. The fault missized_pair_device patches XNA to 0.58 um by 4 um in the sizes and the floorplan. tests/test_sizing.py checks the largest share and the sizes in the patch.
+   * - RR-3
+     - About 545 runs. The extracted mc_pair takes 12 s a sample and write_mc 15 to 60 s, so the extracted run would overrun CI about twice.
+     - The cost per time point of the re-sized extracted cell is measured, and each row is budgeted in core-seconds, before the extracted cell enters CI.
+     - Open until the extracted cell enters the configuration (order of work, step 6). On the schematic the pulse bench takes 31,600 to 36,700 time points at the five corners.
+   * - RR-4
+     - The first generator draws 1.53 to 1.59 times the sum of its groups, so 3,400 um2 of groups would draw about 5,200 um2.
+     - The gate is the footprint times the packing ratio that the compact generator measures on its own first drawing, at most 4000 um2.
+     - Fixed. The groups sum to 3,046 um2, short of the 2,500 um2 aim, and the compact generator packs them at 1.109, so sizing prints 3,378 um2. signoff measured 3,377.5 um2, clean in DRC and LVS (``signoff run signoff/memcell.toml --only drc,lvs`` in a working copy with the memcell layout). tests/test_memcell_layout.py holds the product within 10 % of the drawn extent.
+   * - RR-5
+     - The run budget said about 450 runs, against 545 as configured.
+     - The budget is counted from the rows and faults as configured.
+     - The architecture's budget table counts the runs from the configuration. The schematic sign-off run of this revision is given in doc/schematic_results.md.
+
+The derivation returns the sizes of the re-sizing study (architecture, section 2.1) exactly, so no size moved from that starting point. The study's schematic figures at tt and the hand analysis of this revision are set side by side below, with the window and pulse benches of this revision on the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - hand, tt
+     - bench, tt
+     - study, tt
+   * - Gmax/Gmin
+     - 11.9
+     - 14.6
+     - 14.75
+   * - supply at the high end (uA)
+     - 33.3
+     - 32.7
+     - 33.8
+   * - steps_inc / steps_dec (pulses)
+     - 108, 0.8 of the state window over one step of 7.87 mV
+     - 112 / 72
+     - 109 / 72
