@@ -296,7 +296,17 @@ def breakdown(found):
     lines.append(f"{'write, follower, clamps, inverter':34s}{rest:10.0f}" + "".join(f"{0:10.3g}" for _ in corners))
     cells = "".join(f"{found[name]['pair_sigma'] * 100:10.3g}" for name in corners)
     lines.append(f"{'every device':34s}{first['gate_area']:10.0f}{cells}")
+    for name in corners:
+        device, share = largest_share(found[name])
+        lines.append(f"largest share at {name}: {device}, {share * 100:.3g} % of one cell's G")
     return "\n".join(lines)
+
+
+def largest_share(figures):
+    """The device whose own mismatch moves one cell's G most, and its sigma; the first name wins a tie."""
+    shares = figures["mismatch"]
+    device = max(shares, key=lambda name: shares[name])
+    return device, shares[device]
 
 
 def bench_parameters(found):

@@ -342,3 +342,15 @@ def test_every_size_is_inside_the_model_range():
         # a long device is a stack of gates of 10 um at most, each at least 0.45 um
         gates = math.ceil(device["l"] / 10.0 - 1e-9)
         assert 0.45 <= device["l"] / gates <= 10.0, name
+
+
+@pytest.mark.parametrize("shares, expected", [
+    ({"XNA": 0.004, "XCTL": 0.003}, "XNA"), ({"XCTL": 0.003, "XNA": 0.004}, "XNA"),
+    ({"XM1": 0.002, "XNA": 0.001}, "XM1")])
+def test_largest_share_in_either_order(shares, expected):
+    assert sizing.largest_share({"mismatch": shares}) == (expected, max(shares.values()))
+
+
+def test_breakdown_names_the_largest_share():
+    text = sizing.breakdown(sizing.predictions())
+    assert "largest share at tt: XNA" in text or "largest share at tt: XNP" in text
