@@ -365,11 +365,11 @@ The first drawn memcell measured 14,056 um2 with devices of L 25 to 80 um, outsi
    * - RR-1
      - With the study's sizes the pulse bench stopped at node ib on an S falling edge at fs_cold (10.1 ms), and in 3 of 20 fs_cold and 4 of 20 ff_cold samples.
      - Pulse and write_mc at all five corners and in every sample, with the drawn dummies, before drawing. The node is to be stiffened in the cell, never by a looser tolerance.
-     - Open. write_mc ran 40 samples at each of the five corners (200 runs) and none stopped. The pulse bench stopped at ib in every form that was run, always within 130 ns of an S edge, rising or falling: with stacks and dummies of full length, 1 of 20 fs_cold samples and 4 of 20 ff_cold samples (the nominal runs went through); with the 0.45 um dummies of the drawn cell, 7 of 42 runs at fs_cold and ff_cold, the nominal fs_cold run among them (6.60 ms). A MOS capacitor of 21.6 um by 10 um on IBIAS (XCB, about 1 pF) left 9 of 42 runs stopped, the nominal ff_cold run among them (6.00 ms), so it was taken out again. The stopped ff_cold run went through to 6.03 ms with any one of these changes: 1 pF more on the bench's bias line, XCB removed, the 0.45 um dummy at IBIAS removed, or the tails drawn as single 20 um devices. The stop moves with any small change of the netlist, so it is numerical at that node rather than an S-edge coupling large enough to stiffen against, and its cause is not found.
+     - Open. write_mc ran 40 samples at each of the five corners (200 runs) and none stopped. The pulse bench stopped at ib in every form that was run, always within 130 ns of an S edge, rising or falling: with stacks and dummies of full length, 1 of 20 fs_cold samples and 4 of 20 ff_cold samples (the nominal runs went through); with the 0.45 um dummies of the drawn cell, 7 of 42 runs at fs_cold and ff_cold, the nominal fs_cold run among them (6.60 ms). A MOS capacitor of 21.6 um by 10 um on IBIAS (XCB, about 1 pF) left 9 of 42 runs stopped, the nominal ff_cold run among them (6.00 ms), so it was taken out again. The stopped ff_cold run went through to 6.03 ms with any one of these changes: 1 pF more on the bench's bias line, XCB removed, the 0.45 um dummy at IBIAS removed, or the tails drawn as single 20 um devices. The stop moves with any small change of the netlist, so it is numerical at that node rather than an S-edge coupling large enough to stiffen against, and its cause is not found. In the full schematic run of this revision the nominal fs_cold pulse run stopped at 6.60 ms, so steps_inc and steps_dec have no figure at fs_cold and stand in signoff/pending, and 1 of 120 write_mc runs and 2 of 20 steps_mc runs stopped in the same way. That run also showed a second numerical failure: the operating point of 15 of the 40 ff_cold mc_pair samples did not converge with ngspice's default sparse solver, and its transient fallback dropped the .ic of the hold node, so those samples read G near 0 and the mismatch row read 490 %. The Monte Carlo benches (mc_pair, zc_mc, write_mc) now solve with KLU, and mc_pair then gave 1.05 % at ff_cold with every sample near 12 uS. KLU did not serve the pulse bench, whose runs took over 20 CPU-min each with it against about 3 with the sparse solver, and no pulse run with KLU reached its end.
    * - RR-2
      - One input device at W/2 and L/2 gives only 1.21 % at tt and 1.34 % at ss_hot, because the input device carries 0.24 % of sigma.
      - The patch scales the device with the largest share, the sink-mirror diode XNA, at W/5 and L/5.
-     - Fixed. ``python -m lawn_synapse.sizing`` names XNA (with XNP) as the largest share, 0.36 % at tt and 0.42 % at ss_hot, and predicts 2.79, 3.31 and 2.43 % at tt, ss_hot and ff_cold with the patch. The fault missized_pair_device patches XNA to 0.58 um by 4 um in the sizes and the floorplan. tests/test_sizing.py checks the largest share and the sizes in the patch.
+     - Fixed. ``python -m lawn_synapse.sizing`` names XNA (with XNP) as the largest share, 0.36 % at tt and 0.42 % at ss_hot, and predicts 2.79, 3.31 and 2.43 % at tt, ss_hot and ff_cold with the patch. The fault missized_pair_device patches XNA to 0.58 um by 4 um in the sizes and the floorplan. tests/test_sizing.py checks the largest share and the sizes in the patch. In the clean-clone CI run of commit 81d65fd the fault gave 1.87 to 2.47 % (2.47 % at ss_hot) against 1.05 to 1.29 % clean, so spec:mismatch/schematic failed at two of its three corners and the fault was caught.
    * - RR-3
      - About 545 runs. The extracted mc_pair takes 12 s a sample and write_mc 15 to 60 s, so the extracted run would overrun CI about twice.
      - The cost per time point of the re-sized extracted cell is measured, and each row is budgeted in core-seconds, before the extracted cell enters CI.
@@ -381,7 +381,7 @@ The first drawn memcell measured 14,056 um2 with devices of L 25 to 80 um, outsi
    * - RR-5
      - The run budget said about 450 runs, against 545 as configured.
      - The budget is counted from the rows and faults as configured.
-     - The architecture's budget table counts the runs from the configuration. The schematic sign-off run of this revision is given in doc/schematic_results.md.
+     - The architecture's budget table counts the runs from the configuration. The schematic sign-off of this revision ran in the clean-clone CI run of commit 81d65fd (1,138 s on 8 cores). doc/schematic_results.md was not regenerated from it and still shows the run of the earlier sizes.
 
 The derivation returns the sizes of the re-sizing study (architecture, section 2.1) exactly, so no size moved from that starting point. The study's schematic figures at tt and the hand analysis of this revision are set side by side below, with the window and pulse benches of this revision on the schematic at tt.
 

@@ -20,7 +20,7 @@ The groups are listed below with their gate area and their drawn area, ring and 
 
 ## 2. Footprint
 
-The drawn cell spans 49.12 um by 68.76 um, 3,377 um2, which is 1.109 times the sum of its groups. This ratio is kept as `memcell.PACKING`, and `python -m lawn_synapse.sizing` prints the sum of the groups, the ratio and their product against the 4000 um2 area row. A test in tests/test_memcell_layout.py builds the cell and holds that product within 10 % of the drawn extent.
+The drawn cell spans 49.12 um by 68.76 um, 3,377 um2, which is 1.109 times the sum of its groups. This ratio is kept as `memcell.PACKING`, and `python -m lawn_synapse.sizing` prints the sum of the groups, the ratio and their product against the 4000 um2 area row. A test in tests/test_memcell_layout.py builds the cell and holds that product within 10 % of the drawn extent. The sum of the groups is 3,046 um2, above the 2,500 um2 that the plan aimed at, and the product stays under the area row only because this generator packs at 1.109 rather than the 1.53 to 1.59 of the one before it.
 
 Most of the area above the gate area goes to the rows themselves. A row of one gate net adds 0.64 um to its W (0.18 um of end cap below, 0.46 um of gate bar above) and 0.3 um of space to the next line, so a 10 um row of W 1.45 um to 2 um draws 1.5 to 1.7 times its gate area. Each ring adds 0.8 um to each side of its group, and 0.62 um more of NWell for a PMOS group. The line of single fingers in the NMOS ring and the right part of the tier of XLS and XCH are mostly empty.
 
