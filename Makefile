@@ -20,7 +20,7 @@ SOURCES  := $(shell find lawn_synapse -name '*.py') design/sizes.json
 CONFIGS  := primitives memcell
 VERDICTS := $(CONFIGS:%=build/verdict/%.txt)
 
-.PHONY: all test layout check-layout check-geometry netlists sizes devices results signoff pytest pending
+.PHONY: all test layout check-layout check-geometry netlists sizes devices nodeset results signoff pytest pending characterise
 
 # ----------------------------------------------------------------------------
 # main targets
@@ -63,6 +63,9 @@ sizes: | $(INSTALLED)
 devices: | $(INSTALLED)
 	$(PYTHON) -m lawn_synapse.characterise
 
+nodeset: | $(INSTALLED)
+	$(PYTHON) -m lawn_synapse.operating
+
 results: build/verdict/memcell.txt | $(INSTALLED)
 	$(PYTHON) -m lawn_synapse.results
 
@@ -90,10 +93,15 @@ check-geometry: layout
 # ----------------------------------------------------------------------------
 
 build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml signoff/pending $(GDS) \
-		design/bench_params.spice $(wildcard netlists/*.spice) $(wildcard benches/*)
+		design/bench_params.spice design/nodeset.spice design/hand_states.json \
+		$(wildcard netlists/*.spice) $(wildcard benches/*)
 	@mkdir -p $(dir $@)
 	$(SIGNOFF) run signoff/$*.toml | tee $@.part
 	@mv $@.part $@
+
+# the Monte Carlo pulse-train rows, outside CI
+characterise: check-layout
+	$(SIGNOFF) run signoff/memcell_characterise.toml
 
 pending:
 	@echo "---- signoff/pending: open items ----"

@@ -14,6 +14,11 @@ XDUT p n s vcm vdd 0 ib memcell
 
 * each frequency starts from the nominal mid-window state
 .ic v(xdut.hold) = {vmid}
+.nodeset v(ib)={nsw_ibias} v(xdut.vbp)={nsw_vbp} v(xdut.tw)={nsw_tw} v(xdut.tf)={nsw_tf} v(xdut.fa)={nsw_fa}
++ v(xdut.e1)={nsw_e1} v(xdut.e2)={nsw_e2} v(xdut.e3)={nsw_e3} v(xdut.vc)={nsw_vc} v(xdut.vg)={nsw_vg} v(xdut.sm)={nsw_sm}
++ v(xdut.s1)={nsw_s1} v(xdut.s2)={nsw_s2} v(xdut.a)={nsw_a} v(xdut.b)={nsw_b} v(xdut.d1)={nsw_d1} v(xdut.d2)={nsw_d2}
++ v(xdut.z)={nsw_z} v(xdut.m)={nsw_m} v(xdut.f)={nsw_f} v(xdut.sb)={nsw_sb}
+.csparam vmid = {vmid}
 .tran {0.5m / freq} {2 / freq}
 
 .control
@@ -23,6 +28,9 @@ run
 let vd = v(p) - v(n)
 let ip = -i(VP)
 wrdata hyst_1k.txt vd ip
+let h = v(xdut.hold)[1]
+echo "f1k_hold_set = $&vmid" > start.txt
+echo "f1k_hold_first = $&h" >> start.txt
 
 alterparam freq = 1.5k
 reset
@@ -30,6 +38,9 @@ run
 let vd = v(p) - v(n)
 let ip = -i(VP)
 wrdata hyst_1k5.txt vd ip
+let h = v(xdut.hold)[1]
+echo "f1k5_hold_set = $&vmid" >> start.txt
+echo "f1k5_hold_first = $&h" >> start.txt
 
 alterparam freq = 5k
 reset
@@ -37,6 +48,9 @@ run
 let vd = v(p) - v(n)
 let ip = -i(VP)
 wrdata hyst_5k.txt vd ip
+let h = v(xdut.hold)[1]
+echo "f5k_hold_set = $&vmid" >> start.txt
+echo "f5k_hold_first = $&h" >> start.txt
 
 alterparam freq = 10k
 reset
@@ -44,5 +58,8 @@ run
 let vd = v(p) - v(n)
 let ip = -i(VP)
 wrdata hyst_10k.txt vd ip
+let h = v(xdut.hold)[1]
+echo "f10k_hold_set = $&vmid" >> start.txt
+echo "f10k_hold_first = $&h" >> start.txt
 .endc
 .end

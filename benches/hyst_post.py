@@ -4,6 +4,7 @@
 
 import sys
 
+import state_post
 from postlib import PostError, main, table
 
 FREQUENCIES = (("1k", 1e3), ("1k5", 1.5e3), ("5k", 5e3), ("10k", 10e3))
@@ -86,4 +87,4 @@ def compute(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(compute))
+    sys.exit(main(state_post.with_start(compute)))

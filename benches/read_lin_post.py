@@ -4,6 +4,7 @@
 
 import sys
 
+import state_post
 from postlib import PostError, main
 
 STATES = ("low", "mid", "high")
@@ -57,4 +58,4 @@ def compute(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(compute))
+    sys.exit(main(state_post.with_start(compute)))

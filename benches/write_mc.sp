@@ -28,11 +28,12 @@ VP p p3 0
 VS s 0 pulse(0 {vdd} {ta} {edge} {edge} {width} {period} {pulses})
 VS2 s2 s pulse(0 {vdd} {tc} {edge} {edge} {width} {period} {pulses})
 XDUT p n s2 vcm vdd 0 ib memcell
-* KLU solves the matrix. With the default sparse solver the operating point
-* of some ff_cold mismatch samples does not converge, and ngspice's transient
-* fallback then drops the .ic of the hold node.
-.options klu
 .ic v(xdut.hold) = {vmid}
+.nodeset v(ib)={nsr_ibias} v(xdut.vbp)={nsr_vbp} v(xdut.tw)={nsr_tw} v(xdut.tf)={nsr_tf} v(xdut.fa)={nsr_fa}
++ v(xdut.e1)={nsr_e1} v(xdut.e2)={nsr_e2} v(xdut.e3)={nsr_e3} v(xdut.vc)={nsr_vc} v(xdut.vg)={nsr_vg} v(xdut.sm)={nsr_sm}
++ v(xdut.s1)={nsr_s1} v(xdut.s2)={nsr_s2} v(xdut.a)={nsr_a} v(xdut.b)={nsr_b} v(xdut.d1)={nsr_d1} v(xdut.d2)={nsr_d2}
++ v(xdut.z)={nsr_z} v(xdut.m)={nsr_m} v(xdut.f)={nsr_f} v(xdut.sb)={nsr_sb}
+.csparam vmid = {vmid}
 
 .csparam pulses = {pulses}
 .csparam ta = {ta}
@@ -65,5 +66,12 @@ let up_mv = 1000 * (h1 - h0) / pulses
 let down_mv = 1000 * (h1 - h2) / pulses
 echo "up_mv = $&up_mv"
 echo "down_mv = $&down_mv"
+
+* start state: hold node at the first time point, first G read
+let h = v(xdut.hold)[1]
+let g = g0 / 0.5
+echo "w_hold_set = $&vmid" > start.txt
+echo "w_hold_first = $&h" >> start.txt
+echo "w_g_first = $&g" >> start.txt
 .endc
 .end

@@ -11,11 +11,12 @@ CB ib 0 {cbias}
 VP p n sin(0 1 {freq})
 VS s 0 {vdd}
 XDUT p n s vcm vdd 0 ib memcell
-* KLU solves the matrix. With the default sparse solver the operating point
-* of some ff_cold mismatch samples does not converge, and ngspice's transient
-* fallback then drops the .ic of the hold node.
-.options klu
 .ic v(xdut.hold) = {vmid}
+.nodeset v(ib)={nsw_ibias} v(xdut.vbp)={nsw_vbp} v(xdut.tw)={nsw_tw} v(xdut.tf)={nsw_tf} v(xdut.fa)={nsw_fa}
++ v(xdut.e1)={nsw_e1} v(xdut.e2)={nsw_e2} v(xdut.e3)={nsw_e3} v(xdut.vc)={nsw_vc} v(xdut.vg)={nsw_vg} v(xdut.sm)={nsw_sm}
++ v(xdut.s1)={nsw_s1} v(xdut.s2)={nsw_s2} v(xdut.a)={nsw_a} v(xdut.b)={nsw_b} v(xdut.d1)={nsw_d1} v(xdut.d2)={nsw_d2}
++ v(xdut.z)={nsw_z} v(xdut.m)={nsw_m} v(xdut.f)={nsw_f} v(xdut.sb)={nsw_sb}
+.csparam vmid = {vmid}
 
 * two periods in steps of at most 1 us, about 2,000 time points
 .tran 1u {2 / freq} 0 1u
@@ -29,5 +30,10 @@ let ip = -i(VP)
 wrdata hyst_1k.txt vd ip
 let points = length(time)
 echo "zc_mc time points: $&points"
+
+* start state
+let h = v(xdut.hold)[1]
+echo "w_hold_set = $&vmid" > start.txt
+echo "w_hold_first = $&h" >> start.txt
 .endc
 .end

@@ -5,6 +5,7 @@
 import sys
 
 from hyst_post import second_period, zero_cross_pct
+import state_post
 from postlib import PostError, main, table
 
 
@@ -17,4 +18,4 @@ def compute(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(compute))
+    sys.exit(main(state_post.with_start(compute)))

@@ -134,8 +134,8 @@ def mirror_error(corner, devices, names, current):
     return math.sqrt(sum(device_error(corner, devices[name], current) ** 2 for name in names))
 
 
-def analyse(sizes, corner):
-    """Predicted figures of the memcell at one corner, in SI units."""
+def analyse(sizes, corner, state=None):
+    """Predicted figures of the memcell at one corner, in SI units; g_state is G at the state given."""
     memcell, hold = sizes["memcell"], sizes["holdcore"]
     d = memcell["devices"]
     n, p = corner.device["n"], corner.device["p"]
@@ -227,6 +227,8 @@ def analyse(sizes, corner):
     found["i_ctl_high"] = i_ctl_high
     found.update(g_low=g_low, g_high=g_high, g_mid=g_mid, state_mid=middle,
                  window_ratio=g_high / g_low if g_low > 0 else math.inf)
+    if state is not None:
+        found["g_state"] = conductance(state)
 
     # supply at the high end: six tail-sized branches, the bias chain, the
     # write and follower tails, and the control current twice

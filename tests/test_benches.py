@@ -2,6 +2,7 @@
 # tests/test_benches.py  memcell benches on an ideal cell of known figures
 # ----------------------------------------------------------------------------
 
+import json
 import re
 import shutil
 import subprocess
@@ -14,7 +15,9 @@ from lawn_synapse import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 MOCK = ROOT / "tests" / "cases" / "mock_memcell.spice"
-POSTS = {"hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py"}
+POSTS = {"hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py", "zc_mc": "zc_post.py",
+         "read_lin": "read_lin_post.py", "mc_pair": "state_post.py", "write_mc": "state_post.py",
+         "hold_state": "state_post.py"}
 
 
 def run(bench, folder, mock=MOCK):
@@ -23,14 +26,14 @@ def run(bench, folder, mock=MOCK):
         pytest.fail("ngspice is not on PATH")
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     header = [lines[0], f".param vdd=3.3 vmid=1.0 tmid=0.3m ibias=1u vcm=1.65 cbias={sizing.CBIAS_PF:g}p",
-              f".include {mock}"]
+              f".include {ROOT / 'design' / 'nodeset.spice'}", f".include {mock}"]
     (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr[-2000:]
     output = result.stdout
     if bench in POSTS:
         post = subprocess.run([sys.executable, str(ROOT / "benches" / POSTS[bench])], capture_output=True,
-                              text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+                              text=True, env={"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "PATH": "/usr/bin:/bin"})
         assert post.returncode == 0, post.stderr
         output += post.stdout
     found = {}
@@ -139,3 +142,30 @@ def test_write_mc(tmp_path):
 
 def test_write_mc_counts_a_reversed_cell(tmp_path, reversed_mock):
     assert run("write_mc", tmp_path, reversed_mock)["wrong_way"] == [2]
+
+
+# the ideal cell at the 1.0 V state: 0.25 - 0.2 x 0.6 / 1.2 = 0.15 uS, against
+# the hand G of the nominal state at tt over the hand window at tt
+def hand_distance(g_us=0.15):
+    known = json.loads((ROOT / "design" / "hand_states.json").read_text())["tt"]
+    return abs(g_us - known["g_state_us"]) / (known["g_high_us"] - known["g_low_us"]) * 100
+
+
+def test_mc_pair_start_state(tmp_path):
+    found = run("mc_pair", tmp_path)
+    assert found["hold_err_mv"] == pytest.approx([0, 0], abs=1e-6)
+    assert found["g_start_pct"] == pytest.approx([hand_distance()] * 2, rel=1e-3)
+
+
+def test_hold_state_prints_every_start_under_the_row_name(tmp_path):
+    found = run("hold_state", tmp_path)
+    assert found["hold_err_mv"] == pytest.approx([0, 0, 0], abs=1e-6)
+    assert found["g_start_pct"] == pytest.approx([hand_distance()] * 2, rel=1e-3)
+
+
+def test_start_figures_of_the_sine_and_read_benches(tmp_path):
+    for bench, holds in (("zc_mc", 1), ("hyst", 4), ("read_lin", 3), ("write_mc", 1)):
+        folder = tmp_path / bench
+        folder.mkdir()
+        found = run(bench, folder)
+        assert found["hold_err_mv"] == pytest.approx([0] * holds, abs=1e-3), bench

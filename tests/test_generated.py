@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from lawn_synapse import design, layout, netlist, sizing
+from lawn_synapse import design, layout, netlist, sizing, tech
+from lawn_synapse.primitives.mos import MODELS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -46,6 +47,35 @@ def test_every_committed_device_is_inside_the_model_range():
 def test_length_just_inside_and_past_each_end(size, refused):
     text = f"XM1 d g s b sg13_hv_nmos w=1u {size} ng=1\n"
     assert bool(netlist.out_of_range(text)) is refused
+
+
+@pytest.mark.parametrize("model", sorted(MODELS.values()))
+@pytest.mark.parametrize("size", ["l=0.445u", "l=10.005u"])
+def test_every_model_is_checked(model, size):
+    assert netlist.out_of_range(f"XM1 d g s b {model} w=1u {size} ng=1\n")
+
+
+def test_other_models_are_left_alone():
+    assert netlist.out_of_range("XM1 d g s b sg13_lv_nmos w=1u l=0.13u ng=1\n") == []
+
+
+def test_least_length_is_the_kit_rule(kit):
+    least = kit.rules["Gat_a3"]
+    assert least == kit.least_hv_length == 450
+    assert netlist.out_of_range(f"XM1 d g s b sg13_hv_pmos w=1u l={least}n ng=1\n") == []
+    assert netlist.out_of_range(f"XM1 d g s b sg13_hv_pmos w=1u l={least - 5}n ng=1\n")
+
+
+def test_least_length_follows_a_changed_rule(tmp_path):
+    source = tech.pdk_root() / "ihp-sg13g2" / tech.KITS["ihp-sg13g2"]["rules"]
+    table = json.loads(source.read_text())
+    table["drc_rules"]["Gat_a3"] = 0.5
+    path = tmp_path / "rules.json"
+    path.write_text(json.dumps(table))
+    changed = tech.load(rules_path=path)
+    misses = netlist.out_of_range("XM1 d g s b sg13_hv_nmos w=1u l=0.45u ng=1\n", kit=changed)
+    assert len(misses) == 1 and "outside 0.5 to 10 um" in misses[0]
+    assert netlist.out_of_range("XM1 d g s b sg13_hv_nmos w=1u l=0.5u ng=1\n", kit=changed) == []
 
 
 def test_long_device_in_a_case_file_is_found():

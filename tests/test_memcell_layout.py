@@ -40,6 +40,14 @@ def test_folded_switch_lists_its_dummies(monkeypatch):
     assert not [line for line in memcell.drawn_lines() if line.startswith("XS2_DUMMY")]
 
 
+def test_every_dummy_takes_the_least_hv_length(kit):
+    lines = [line for line in memcell.drawn_lines() if "_DUMMY" in line]
+    assert lines
+    assert all(f"l={kit.least_hv_length / 1000:g}u" in line.split() for line in lines)
+    rows = memcell.rows_of(design.load()["memcell"]["devices"])
+    assert {row["dummy"] for *_, drawn in rows.values() for line in drawn for row in line} == {kit.rules["Gat_a3"]}
+
+
 def test_clamp_group_footprint_by_hand():
     # XCH, W 8 um by L 1 um, as two fingers of 4 um between dummies of 0.45 um.
     # The row is 2 x 0.15 um of contact edge plus two pitches of 0.45 + 2 Cnt.f

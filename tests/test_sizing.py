@@ -5,6 +5,7 @@
 import copy
 import json
 import math
+import re
 import tempfile
 from pathlib import Path
 
@@ -354,3 +355,16 @@ def test_largest_share_in_either_order(shares, expected):
 def test_breakdown_names_the_largest_share():
     text = sizing.breakdown(sizing.predictions())
     assert "largest share at tt: XNA" in text or "largest share at tt: XNP" in text
+
+
+def test_committed_hand_states_are_current():
+    found = sizing.predictions()
+    assert json.loads((ROOT / "design" / "hand_states.json").read_text()) == sizing.hand_states(found)
+
+
+def test_hand_state_lies_inside_the_window_at_every_corner():
+    found = sizing.predictions()
+    states = sizing.hand_states(found)
+    assert states["vmid"] == pytest.approx(float(re.search(r"vmid = (\S+)", sizing.bench_parameters(found))[1]))
+    for name in found:
+        assert states[name]["g_low_us"] < states[name]["g_state_us"] < states[name]["g_high_us"]

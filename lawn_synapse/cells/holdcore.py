@@ -6,6 +6,7 @@ from .. import design
 from ..primitives import Block, cmim_array, guard, hv_row, tgate
 from ..primitives.block import union
 from ..primitives.cmim import TOP_STRAP, array_size, tab_x, top_plate_tab
+from ..primitives.mos import MODELS
 from ..tech.templates import tap_width
 
 PORTS = "Z M H F S SB VDD VSS"
@@ -42,9 +43,9 @@ def netlists():
     t, inner, cap = s["tgate"], s["inner"], s["cap"]
     lines = []
     for name, a, b, gate_n, gate_p in TGATES:
-        lines.append(f"X{name.upper()}N {a} {gate_n} {b} VSS sg13_hv_nmos w={um(t['wn'])} l={um(t['l'])} ng=1")
-        lines.append(f"X{name.upper()}P {a} {gate_p} {b} VDD sg13_hv_pmos w={um(t['wp'])} l={um(t['l'])} ng=1")
-    lines.append(f"XS2 M S H VSS sg13_hv_nmos w={um(inner['w'])} l={um(inner['l'])} ng=1")
+        lines.append(f"X{name.upper()}N {a} {gate_n} {b} VSS {MODELS['n']} w={um(t['wn'])} l={um(t['l'])} ng=1")
+        lines.append(f"X{name.upper()}P {a} {gate_p} {b} VDD {MODELS['p']} w={um(t['wp'])} l={um(t['l'])} ng=1")
+    lines.append(f"XS2 M S H VSS {MODELS['n']} w={um(inner['w'])} l={um(inner['l'])} ng=1")
     for k in range(cap["rows"] * cap["columns"]):
         lines.append(f"XC{k + 1} H VSS cap_cmim w={um(cap['unit'])} l={um(cap['unit'])}")
     return {"holdcore": (PORTS, lines)}

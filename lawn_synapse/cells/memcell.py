@@ -5,10 +5,11 @@
 import math
 
 from .. import design
+from .. import tech as technology
 from ..primitives import Block, cmim_array, guard
 from ..primitives.cmim import TOP_STRAP, UNIT_GAP, array_size, tab_x, top_plate_tab
 from ..primitives.groups import place_rows, terminals, tie_ends
-from ..primitives.mos import row_netlist
+from ..primitives.mos import MODELS, row_netlist
 from ..primitives.router import Router, track
 from ..tech.templates import SizeError, tap_width
 from . import holdcore
@@ -116,7 +117,6 @@ TIERS = (("shift", "clamp"), ("nmos",), ("pmos",))
 TAPS = {"n": "p", "p": "n"}
 
 LONGEST = 10000       # nm of one gate in a series unit
-DUMMY = 450           # nm, the least hv gate length (Gat.a3), for every dummy
 ROW_SPACE = 300       # between row cores, over Gat.b, M1.b and Mn.b
 GROUP_GAP = 1300      # NWell of a ring (NW.e1) and the next ring's taps (NW.f1)
 SWITCH_FINGER = 1000  # nm of one finger of the inner switch
@@ -160,7 +160,9 @@ def rows_of(devices, switches=True):
     """Every row of the floorplan with its unit W, unit L and nets: {group: (kind, bulk, lines)}.
 
     Rows of holdcore's switches are left out unless switches is set. A wide
-    inner switch is folded into fingers between two dummies."""
+    inner switch is folded into fingers between two dummies. Every dummy
+    takes the least hv gate length."""
+    dummy = technology.default().least_hv_length
     nets = {name: text.split() for name, text in {**CONNECTIONS, **SWITCHES}.items()}
     sizes = {name: (size["kind"], nm(size["w"]), nm(size["l"])) for name, size in devices.items()}
     if switches:
@@ -196,7 +198,7 @@ def rows_of(devices, switches=True):
                     raise SizeError(f"row {name} holds devices of unequal units: {sorted(found_sizes)}")
                 w, l, _ = found_sizes.pop()
                 row_line.append({"name": name, "w": w, "l": l, "pattern": pattern, "devices": row_devices,
-                                 "letters": letters, "dummy": DUMMY, "tie": "top",
+                                 "letters": letters, "dummy": dummy, "tie": "top",
                                  "space": LONE_SPACE if len(pattern) == 1 else 0})
             if row_line:
                 drawn.append(row_line)
@@ -236,10 +238,11 @@ def drawn_lines(devices=None):
     inner = holdcore.sizes()["inner"]
     fingers = switch_fingers(inner["w"])
     if fingers > 1:
+        dummy = technology.default().least_hv_length
         ends = ("M", "hold" if fingers % 2 else "M")
         for side, net in enumerate(ends, 1):
-            lines.append(f"XS2_DUMMY{side} VSS VSS {net} VSS sg13_hv_nmos w={inner['w'] // fingers / 1000:g}u "
-                         f"l={DUMMY / 1000:g}u ng=1")
+            lines.append(f"XS2_DUMMY{side} VSS VSS {net} VSS {MODELS['n']} w={inner['w'] // fingers / 1000:g}u "
+                         f"l={dummy / 1000:g}u ng=1")
     return lines
 
 

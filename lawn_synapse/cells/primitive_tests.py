@@ -5,7 +5,7 @@
 from ..primitives import Block, cascoded_mirror, cc_pair, cmim_array, guard, hv_row, strap, tgate
 from ..primitives import device_row, mirror, pair
 from ..primitives.mirror import to_ring
-from ..primitives.mos import row_netlist
+from ..primitives.mos import MODELS, row_netlist
 from ..primitives.rings import tie_dummies
 
 # test sizes in nm
@@ -169,18 +169,19 @@ def netlists():
     """SPICE text of each test cell, from the same sizes as its layout."""
     n, p, t, c = ROW, PROW, TGATE, CMIM
     rows = []
-    for name, model, sizes, bulk in (("pt_nmos_row", "sg13_hv_nmos", n, "VSS"), ("pt_pmos_row", "sg13_hv_pmos", p, "VDD")):
+    for name, kind, sizes, bulk in (("pt_nmos_row", "n", n, "VSS"), ("pt_pmos_row", "p", p, "VDD")):
+        model = MODELS[kind]
         rows.append((name, f"D G S {bulk}", [
             f"XM1 D G S {bulk} {model} w={um(sizes['w'] * sizes['nf'])} l={um(sizes['l'])} ng={sizes['nf']}",
             f"XDUMMY1 S {bulk} {bulk} {bulk} {model} w={um(sizes['w'])} l={um(sizes['l'])} ng=1",
             f"XDUMMY2 S {bulk} {bulk} {bulk} {model} w={um(sizes['w'])} l={um(sizes['l'])} ng=1",
         ]))
     d = RING_DEVICE
-    rows.append(("pt_ptap_ring", "D G S VSS", [f"XM1 D G S VSS sg13_hv_nmos w={um(d['w'])} l={um(d['l'])} ng=1"]))
-    rows.append(("pt_ntap_ring", "D G S VDD", [f"XM1 D G S VDD sg13_hv_pmos w={um(d['w'])} l={um(d['l'])} ng=1"]))
+    rows.append(("pt_ptap_ring", "D G S VSS", [f"XM1 D G S VSS {MODELS['n']} w={um(d['w'])} l={um(d['l'])} ng=1"]))
+    rows.append(("pt_ntap_ring", "D G S VDD", [f"XM1 D G S VDD {MODELS['p']} w={um(d['w'])} l={um(d['l'])} ng=1"]))
     rows.append(("pt_tgate", "A B S SB VDD VSS", [
-        f"XMN A S B VSS sg13_hv_nmos w={um(t['wn'])} l={um(t['l'])} ng=1",
-        f"XMP A SB B VDD sg13_hv_pmos w={um(t['wp'])} l={um(t['l'])} ng=1",
+        f"XMN A S B VSS {MODELS['n']} w={um(t['wn'])} l={um(t['l'])} ng=1",
+        f"XMP A SB B VDD {MODELS['p']} w={um(t['wp'])} l={um(t['l'])} ng=1",
     ]))
     units = [f"XC{k + 1} PLUS MINUS cap_cmim w={um(c['unit'])} l={um(c['unit'])}" for k in range(c["rows"] * c["columns"])]
     rows.append(("pt_cmim", "PLUS MINUS", units))

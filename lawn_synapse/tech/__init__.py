@@ -47,6 +47,14 @@ class Technology:
     def snap_up(self, value):
         return -(-int(round(value)) // self.grid) * self.grid
 
+    @property
+    def least_hv_length(self):
+        """Least L in nm of the hv MOS model cards.
+
+        Gat.a4 lets a pmos gate be 0.40 um, but the model cards of both kinds
+        start at Gat.a3."""
+        return self.rules["Gat_a3"]
+
 
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -152,8 +152,7 @@ def dummy_length(tech, params):
     l, dummy = params.get("l"), params.get("dummy")
     if dummy is None:
         return l
-    # Gat.a4 lets a pmos gate be shorter, but the hv model cards start at Gat.a3 for both kinds
-    least = tech.rules["Gat_a3"]
+    least = tech.least_hv_length
     if not isinstance(dummy, int) or dummy < least:
         raise SizeError(f"dummy L of {dummy} nm is under {least} nm, the least hv gate length (Gat.a3)")
     if dummy % tech.grid:

@@ -27,6 +27,8 @@ The memcell ports are listed below. VCM is a fixed 1.65 V at every corner, and e
 
 G is the current that the source on P delivers into the cell divided by V(P) - V(N), read at +0.5 V with S low. A positive voltage from P to N lowers G, and a negative one raises it.
 
+Benches that start from a set state put `.ic` on the hold node at the nominal state vmid and give the other inner nets the operating-point hints of design/nodeset.spice. ngspice's transient operating point is switched off in the sign-off configuration, because its fallback starts with uic and misses the hold node's other pieces on the extracted netlist, so a run whose operating point does not converge is void. Each such bench prints the hold node's error at the first time point (hold_err_mv) and the distance of its first G read from the hand G of that state (g_start_pct, in % of the hand window at the corner). The hold_state bench starts every such configuration at each corner with 40 samples, and its row holds both figures within 5.
+
 The holdcore ports are listed below. The switch is a T-switch whose middle node follows the state in hold, so the NMOS-only inner switch sees no voltage across it.
 
 | port | function |
@@ -70,20 +72,22 @@ Further targets are listed below.
 | make sizes | prints the hand analysis at every corner, rewrites design/sizes.json and design/bench_params.spice, then runs make netlists |
 | make devices | rewrites design/devices.json, the hv MOS sweeps that the hand analysis reads |
 | make results | rewrites doc/schematic_results.md from the memcell sign-off run |
+| make nodeset | rewrites design/nodeset.spice, the operating-point hints of the benches that set the hold node, from tt schematic operating points |
+| make characterise | runs signoff/memcell_characterise.toml: the Monte Carlo rows of pulse trains, write_direction (40 samples at tt, ss_hot and ff_cold) and steps_mc (20 samples at tt), which take too long for CI and never run in it |
 
 ## 4. Files
 
-Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py together with the bench parameters in design/bench_params.spice. The netlists in netlists/ are written by lawn_synapse/netlist.py from the same sizes as the layout generators, and a test fails when a committed netlist or size file differs from its generator. GDS and every other output go under build/, which is never committed.
+Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py together with the bench parameters in design/bench_params.spice and the hand figures of the nominal state at each corner in design/hand_states.json. The netlists in netlists/ are written by lawn_synapse/netlist.py from the same sizes as the layout generators, and a test fails when a committed netlist or size file differs from its generator. GDS and every other output go under build/, which is never committed.
 
 | folder | contents |
 |---|---|
 | lawn_synapse/tech | layers, rules, templates and grids for SG13G2, and the GDS writer |
 | lawn_synapse/primitives | primitive generators |
 | lawn_synapse/cells | one generator for each cell, and the primitive test cells |
-| design | sizes.json |
+| design | sizes.json, bench_params.spice, hand_states.json, nodeset.spice, devices.json |
 | netlists | SPICE netlists, one for each cell |
 | benches | ngspice decks and their post scripts |
-| signoff | configurations, the locked limits and the list of open items |
+| signoff | configurations (memcell_characterise.toml runs outside CI), the locked limits and the list of open items |
 | doc | design review table, hold leakage study, schematic results, memcell layout, corner crossings, the planned memcell revision |
 | tests | pytest files, with own inputs in tests/cases |
 

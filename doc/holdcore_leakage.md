@@ -29,3 +29,31 @@ The leakage budget is 2 % of the state window over 10 ms. The hand analysis (`py
 ## 4. Limits of the result
 
 The NMOS-only figure rises linearly with the state, by about 0.03 pA per volt, and hardly changes with process corner. That points to a conductance floor in the models or the simulator rather than to junction leakage, so the true leakage may be lower still. The cap_cmim model has no dielectric leakage term, so the MIM is not covered here. The follower's own input is a MOS gate and was not included. The retention bench covers the whole cell, follower and charge injection included.
+
+## 5. End dummies of the write stage
+
+Every memcell row ends in dummy gates of the least hv length, 0.45 um, with their gate and far side on the row's bulk. In the PMOS rows of the write stage this leaves an off sg13_hv_pmos between VDD and each of the nets E1, TW and Z, and its leakage adds to the write current. The two dummies of the clamp row (Xch_DUMMY1, Xch_DUMMY2) have all four terminals on Z, so they carry no current and are not listed.
+
+The deck benches/dummy_leakage.sp places each dummy alone, with the W of the memcell netlist and its gate, far side and well at VDD. Its near side is held by a source at the voltage that the net takes in operation: E1 at 0.2 V, TW 0.8 V below VDD, and Z swept from 1.0 V to 2.1 V over the state window. The current taken up by that source is the leakage into the net. The NMOS dummies on E1 and Z, with gate and far side on VSS, sit in the same deck on sources of their own. The deck sets its own corner and is not run by signoff. It was run with ngspice 45 as written, at mos_ff, 85 C and VDD 3.6 V, and once more with mos_tt, 27 C and VDD 3.3 V in place of those three lines.
+
+The leakage of the PMOS dummies into each net is listed below. The write current is the hand analysis figure of 1.61 nA (`python -m lawn_synapse.sizing --print-only`, row "write current into Z"), which is the same at every corner. For Z the largest figure of the sweep is given, which falls at 1.0 V.
+
+| net | PMOS dummies | W / L (um) | ff, 85 C (pA) | tt, 27 C (pA) | write current (nA) | share at ff, 85 C |
+|---|---|---|---|---|---|---|
+| E1 | Xw_DUMMY1, Xw_DUMMY2 | 2 x 2 / 0.45 | 87.9 | 0.66 | 1.61 | 5.5 % |
+| TW | Xwt_DUMMY2 | 0.3 / 0.45 | 11.7 | 0.039 | 1.61 | 0.72 % |
+| Z | Xwd_DUMMY2 | 1 / 0.45 | 18.2 | 0.076 | 1.61 | 1.1 % |
+
+At 2.1 V the dummy on Z leaks 14.3 pA at ff and 85 C, 0.89 % of the write current. At tt and 27 C every net stays below 0.05 % of the write current. E1 sits near ground while its dummies hold VDD on the far side, so it takes the largest share.
+
+The NMOS dummies draw current out of the same nets, as listed below in pA.
+
+| net | NMOS dummy | W / L (um) | ff, 85 C | tt, 27 C |
+|---|---|---|---|---|
+| E1 | Xwe1_DUMMY1 | 1 / 0.45 | 7.0 | 0.025 |
+| Z at 1.0 V | Xwe2_DUMMY2 | 1 / 0.45 | 10.1 | 0.040 |
+| Z at 2.1 V | Xwe2_DUMMY2 | 1 / 0.45 | 16.0 | 0.071 |
+
+On Z the two dummies partly cancel. At ff and 85 C the net leakage is 8.1 pA into Z at 1.0 V and 1.7 pA out of Z at 2.1 V.
+
+The voltages of E1 and TW are estimates of the write stage's operating point and were not checked in a memcell simulation. The other corners and the memcell as a whole were not run. The NWell of the clamp group is on Z, and its junction to the substrate is not part of the MOS model cards, so it is not covered.
