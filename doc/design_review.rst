@@ -405,3 +405,45 @@ The derivation returns the sizes of the re-sizing study (architecture, section 2
      - 108, 0.8 of the state window over one step of 7.87 mV
      - 112 / 72
      - 109 / 72
+
+8. Review of the run-robustness and budget plan
+===============================================
+
+The drawn memcell was extracted and run outside CI. Its extracted operating point fell back in most mismatch samples and dropped the hold node's .ic, its pulse runs stopped on S edges, and an extracted time point cost 6.4 to 6.8 times a schematic one. One reviewer read the revised plan and recomputed its budget from the measured costs. The five findings below, and the revised reading of RR-1, are tracked here. Each row names what covers it in this revision and what is still open. The operating-point counts and the start figures behind VR-3 are given in the memcell operating-point report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 26 42
+
+   * - id
+     - failing case
+     - fix
+     - covered by, and the state
+   * - VR-1
+     - The mis-sized device fault re-runs all 120 mc_pair samples and the widened-switch and shorted-plate faults re-run retention at five corners. At the extracted costs that is 120 x 29 s + 10 x 171 s = 5,190 core-s, 144 % of a 3,600 core-s run, and the budget left it out.
+     - The budget table counts the 130 fault runs at their extracted cost.
+     - Open until the extracted cell enters CI (order of work, step 8). Without KLU the extracted mc_pair samples now take about 5 s each in a working copy, against 29 s before.
+   * - VR-2
+     - Without write_mc and steps_mc, 1,566 schematic core-s remain, about 10,000 extracted. Five pulse corners need 181 pulses each at 2.7 s, about 2,400 core-s, and zc_mc 1,500 to 2,900.
+     - steps_mc and write_direction leave CI. The cost per time point becomes a target (at most 3.5 times a schematic point), and each row's floor is given before step 8.
+     - The two rows run in signoff/memcell_characterise.toml, under ``make characterise``, and no longer in CI. The clean-clone CI run of this revision took 1,214 s on two cores, against 4,107 s at commit cfbb311, with 1,788 spec core-s against 7,359 (memcell operating-point report, section 5). The cost per time point and the row floors are open (step 8).
+   * - VR-3
+     - ngspice's transient operating point is a note, not an error, and starts with uic, which on the rc netlist does not reach the hold node's other pieces. In hyst and zc_mc S is high from t = 0, so the loop starts near Gmin, inside the window.
+     - The transient operating point is switched off, so an operating point that does not converge voids the run. Each bench prints the hold node's error at the first time point and the distance of its first G read from the hand value of its state.
+     - Fixed. ``optran 1 1 1 0 10u 0`` in the [spice] init of both memcell configurations deselects it. Every .ic cell of mc_pair, hyst, zc_mc, write_mc and read_lin takes the operating-point hints of design/nodeset.spice (lawn_synapse/operating.py), chosen by supply. Every such bench prints hold_err_mv and g_start_pct through benches/state_post.py, and the hold_state bench starts each configuration at the five corners with 40 samples for the own row hold_state. In the clean-clone CI run no bench that sets a state needed gmin or source stepping on the schematic. In a working copy with the layout none of their 450 runs did on the extracted netlist either, where before 30 of 30 mc_pair samples had needed gmin stepping and 20 had fallen to the transient operating point. hold_state reads at most 4.27 on the schematic and 3.81 on the extracted cell. tests/test_state_post.py and tests/test_operating.py hold the figures and the hints.
+   * - VR-4
+     - With H tied to VSS every state reads about 0.045 uS. A failed measure or a non-zero exit of the start check would void the run, and the faults check counts a void run as no catch.
+     - The start check prints figures judged by its own row, never a failed measure or a non-zero exit, and the retention post script keeps its 100 % rule first.
+     - state_post.py exits 1 only on a missing or garbled input, never on a bad state (tests/test_state_post.py). The retention bench sets no state and has no start check. In the clean-clone CI run the shorted-plate fault failed spec:retention/schematic with 100 % at every corner, and all six faults were caught.
+   * - VR-5
+     - write_direction was binding in one section and stretch in another, so step 8 would keep 120 write_mc runs in CI, about 25,000 core-s.
+     - write_direction and steps_mc are stretch rows in ``make characterise``. In CI the pulse bench's wrong-sense measure holds the write sense at five corners.
+     - Fixed in signoff/memcell_characterise.toml. The pulse bench refuses a first train that moves G the wrong way at every corner (tests/test_benches.py, reversed cell). The ``make characterise`` run of this revision, on the schematic, moved no write_mc train the wrong way in 120 samples, and 2 of its 20 steps_mc runs stopped on an S edge (RR-1). Without KLU write_mc takes 346 core-s for 120 runs, against 3,943 before.
+   * - RR-1, revised
+     - The stop is no coupling into the bias node. ib moves 0.4 mV over the edge in a run that ends, ngspice names ib only because it is the first node of the bench that no source holds, 100 Newton iterations stop at the same instant, and the kit's induced gate noise changed nothing.
+     - A stress bench reproduces the stop, its cause is found part by part, and it is removed in the design (order of work, step 7).
+     - Open. The stop moves with every change of the netlist or the options. In the full schematic run of this revision the sf_hot pulse run stopped at 7.02 ms, where the fs_cold run had stopped at 6.60 ms before. With 2,000 DC iterations (itl1) instead of the default the operating point of the shorted-plate fault's tt retention run converged without gmin stepping, to within 2 mV of the stepped one, and the run then stopped at the first S edge (2.004 ms), so that fault was not caught. The option was not needed once the hints were chosen by supply and was left at its default, so the catch of that fault still rests on a run that the open S-edge defect can stop.
+
+KLU was taken out of the three Monte Carlo decks. With the hints every operating point of those benches converges with the sparse solver, and without KLU an extracted mc_pair sample takes about 5 s against 29 s (memcell operating-point report, sections 3 and 5). No deck uses KLU now.
+
+Two further results of this revision are open. The extracted zc_mc run of the working copy missed zero_cross_mc in one sample, 2.09 % at ff_cold (sample 23), where the schematic holds 1.25 % at most, and this is the first extracted zc_mc run whose start reached the set state. The 0.45 um PMOS end dummies on E1 leak 87.9 pA at ff and 85 C, 5.5 % of the 1.61 nA write current, against at most 1.1 % on TW and Z (hold leakage study, section 5), which is a term of the write asymmetry at hot, fast corners that was not simulated in the cell.

@@ -71,7 +71,7 @@ Further targets are listed below.
 | make netlists | rewrites netlists/*.spice from the generators |
 | make sizes | prints the hand analysis at every corner, rewrites design/sizes.json and design/bench_params.spice, then runs make netlists |
 | make devices | rewrites design/devices.json, the hv MOS sweeps that the hand analysis reads |
-| make results | rewrites doc/schematic_results.md from the memcell sign-off run |
+| make results | rewrites doc/schematic_results.md from the memcell sign-off run, with the write path from the last `make characterise` run |
 | make nodeset | rewrites design/nodeset.spice, the operating-point hints of the benches that set the hold node, from tt schematic operating points |
 | make characterise | runs signoff/memcell_characterise.toml: the Monte Carlo rows of pulse trains, write_direction (40 samples at tt, ss_hot and ff_cold) and steps_mc (20 samples at tt), which take too long for CI and never run in it |
 
@@ -88,7 +88,7 @@ Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py toge
 | netlists | SPICE netlists, one for each cell |
 | benches | ngspice decks and their post scripts |
 | signoff | configurations (memcell_characterise.toml runs outside CI), the locked limits and the list of open items |
-| doc | design review table, hold leakage study, schematic results, memcell layout, corner crossings, the planned memcell revision |
+| doc | design review table, hold leakage study, memcell operating points, schematic results, memcell layout, corner crossings, the planned memcell revision |
 | tests | pytest files, with own inputs in tests/cases |
 
 ## 5. Open items

@@ -13,30 +13,32 @@ hand analysis has one.
 
 | row | limit | tt | ss_hot | ff_cold | sf_hot | fs_cold | hand | status |
 |---|---|---|---|---|---|---|---|---|
-| gmax_gmin | at least 4 ratio | 18.51 | 14.34 | 18.16 | 17.19 | 14.64 | 11.6 at fs_cold (Gmax/Gmin) | met |
-| gmin | at least 0.01 uS | 0.2937 | 0.2481 | 0.3349 | 0.1976 | 0.4152 | 0.249 at sf_hot (G at the low end) | met |
-| zero_cross | at most 2 % | 0.1565 | 0.1382 | 0.2086 | 0.1316 | 0.2159 | 4.79 at sf_hot (share at 10 mV offset) | met |
-| retention | at most 2 % | 0.7825 | 0.6121 | 0.8829 | 0.7341 | 0.7656 | 0.055 at sf_hot (inner switch injection only) | met |
-| mismatch | at most 2 % | 1.212 | 1.396 | 1.061 | not asked | not asked | 1.24 at ss_hot (pair sigma, write stage, follower and clamps left out) | met |
-| supply | at most 50 uA | 13.83 | 12.55 | 16.08 | 12.47 | 16.26 | 16.7 at fs_cold (at the high end) | met |
+| gmax_gmin | at least 4 ratio | 14.57 | 11.45 | 15.41 | 13.37 | 12.76 | 9.58 at ss_hot (Gmax/Gmin) | met |
+| gmin | at least 0.01 uS | 0.9228 | 0.7955 | 1.053 | 0.6498 | 1.271 | 0.868 at sf_hot (G at the low end) | met |
+| zero_cross | at most 2 % | 0.09337 | 0.07608 | 0.1078 | 0.08271 | 0.1054 | 3.97 at sf_hot (share at 10 mV offset) | met |
+| retention | at most 2 % | 0.1944 | 0.1305 | 0.3585 | 0.1326 | 0.3178 | 0.0563 at sf_hot (inner switch injection only) | met |
+| mismatch | at most 2 % | 1.155 | 1.291 | 1.051 | not asked | not asked | 1.53 at ss_hot (pair sigma, write stage, follower and clamps left out) | met |
+| supply | at most 50 uA | 32.74 | 30.31 | 37.11 | 30.23 | 37.44 | 38.5 at fs_cold (at the high end) | met |
 | area | at most 4000 um2 | not run | not run | not run | not run | not run |  | not measured |
-| lobe_fall | at least 1.1 ratio | 1.481 | 1.397 | 1.558 | 1.431 | 1.585 |  | met |
-| steps_inc | at least 16 pulses | 116 | 118 | 79 | 99 | 88 | 64 at sf_hot (0.8 x window over one step) | met |
-| steps_dec | at least 16 pulses | 81 | 83 | 53 | 67 | 61 | 64 at sf_hot (0.8 x window over one step) | met |
+| lobe_fall | at least 1.1 ratio | 1.52 | 1.509 | 1.544 | 1.48 | 1.579 |  | met |
+| steps_inc | at least 16 pulses | not run | not run | not run | not run | not run | 78 at sf_hot (0.8 x window over one step) | not measured |
+| steps_dec | at least 16 pulses | not run | not run | not run | not run | not run | 78 at sf_hot (0.8 x window over one step) | not measured |
 | va_track | at most 5 % | not run | not asked | not asked | not asked | not asked |  | not measured |
 | array_wrong | at most 0 cells | 0 | 0 | 0 | 0 | 0 |  | met |
-| array_disturb | at most 2 % | 0.0002648 | 0.0008234 | 0.045 | 0.0004607 | 0.04411 |  | met |
+| array_disturb | at most 2 % | 0.0007309 | 0.00137 | 0.002108 | 0.001914 | 0.01331 |  | met |
 
 ## 2. Write path at tt
 
-The write_mc bench prints the state step of one pulse (the change of the hold node over five pulses of 0.5 V and
-10 us, over five) for each of 40 mismatch samples. The table gives its mean and its sigma over the mean beside the
-hand figures of `python -m lawn_synapse.sizing`: the step of the whole write current into the hold capacitor, and
-the sigma of the write current from the kit's mismatch coefficients (tail, bias chain and the mirrors of each
-path). The ratio is the bench's spread over the hand figure. The hand step takes the whole write current for the
-whole 10 us of a pulse, so it bounds the mean step from above.
+The write_mc bench of the `make characterise` run (signoff/memcell_characterise.toml) prints the state step of
+one pulse (the change of the hold node over five pulses of 0.5 V and 10 us, over five) for each of 40 mismatch
+samples. The table gives its mean and its sigma over the mean beside the hand figures of
+`python -m lawn_synapse.sizing`: the step of the whole write current into the hold capacitor for 10 us, and the
+sigma of the write current from the kit's mismatch coefficients (tail, bias chain and the mirrors of each path).
+The ratio is the bench's spread over the hand figure. The hand step leaves out the charge that the switches move at
+the S edges of a pulse. That charge does not depend on the write sense, so it adds to the step of one sense and
+takes from the other.
 
 | train | samples | mean step (mV) | hand step (mV) | sigma over mean | hand | ratio |
 |---|---|---|---|---|---|---|
-| incremental | 40 | 6.39 | 9.79 | 23.0 % | 16.8 % | 1.37 |
-| decremental | 40 | 7.79 | 9.79 | 15.9 % | 15.0 % | 1.06 |
+| incremental | 40 | 7.46 | 7.87 | 22.0 % | 16.9 % | 1.30 |
+| decremental | 40 | 8.90 | 7.87 | 14.0 % | 15.0 % | 0.93 |
