@@ -99,6 +99,8 @@ build/verdict/%.txt: signoff/%.toml signoff/%.limits.toml signoff/pending $(GDS)
 	$(SIGNOFF) run signoff/$*.toml | tee $@.part
 	@mv $@.part $@
 
+build/verdict/memcell.txt: signoff/memcell_common.toml
+
 # the Monte Carlo pulse-train rows, outside CI
 characterise: check-layout
 	$(SIGNOFF) run signoff/memcell_characterise.toml

@@ -430,7 +430,7 @@ The drawn memcell was extracted and run outside CI. Its extracted operating poin
    * - VR-3
      - ngspice's transient operating point is a note, not an error, and starts with uic, which on the rc netlist does not reach the hold node's other pieces. In hyst and zc_mc S is high from t = 0, so the loop starts near Gmin, inside the window.
      - The transient operating point is switched off, so an operating point that does not converge voids the run. Each bench prints the hold node's error at the first time point and the distance of its first G read from the hand value of its state.
-     - Fixed. ``optran 1 1 1 0 10u 0`` in the [spice] init of both memcell configurations deselects it. Every .ic cell of mc_pair, hyst, zc_mc, write_mc and read_lin takes the operating-point hints of design/nodeset.spice (lawn_synapse/operating.py), chosen by supply. Every such bench prints hold_err_mv and g_start_pct through benches/state_post.py, and the hold_state bench starts each configuration at the five corners with 40 samples for the own row hold_state. In the clean-clone CI run no bench that sets a state needed gmin or source stepping on the schematic. In a working copy with the layout none of their 450 runs did on the extracted netlist either, where before 30 of 30 mc_pair samples had needed gmin stepping and 20 had fallen to the transient operating point. hold_state reads at most 4.27 on the schematic and 3.81 on the extracted cell. tests/test_state_post.py and tests/test_operating.py hold the figures and the hints.
+     - Fixed. ``optran 1 1 1 0 10u 0`` in the [spice] init of signoff/memcell_common.toml, which both memcell configurations include, deselects it. Every .ic cell of mc_pair, hyst, zc_mc, write_mc and read_lin takes the operating-point hints of design/nodeset.spice (lawn_synapse/operating.py), chosen by supply. Every such bench prints hold_err_mv and g_start_pct through benches/state_post.py, and the hold_state bench starts each configuration at the five corners with 40 samples for the own row hold_state. In the clean-clone CI run no bench that sets a state needed gmin or source stepping on the schematic. In a working copy with the layout none of their 450 runs did on the extracted netlist either, where before 30 of 30 mc_pair samples had needed gmin stepping and 20 had fallen to the transient operating point. hold_state reads at most 4.27 on the schematic and 3.81 on the extracted cell. tests/test_state_post.py and tests/test_operating.py hold the figures and the hints.
    * - VR-4
      - With H tied to VSS every state reads about 0.045 uS. A failed measure or a non-zero exit of the start check would void the run, and the faults check counts a void run as no catch.
      - The start check prints figures judged by its own row, never a failed measure or a non-zero exit, and the retention post script keeps its 100 % rule first.

@@ -93,15 +93,25 @@ def table(vgs, current):
     return {"vgs": grid.tolist(), "id": [float(f"{x:.5g}") for x in np.interp(grid, vgs, current) / (WIDTH / LENGTH)]}
 
 
-def measure(corner, folder):
+def run_deck(folder, name, text):
+    """Run one deck with the kit's start-up file in folder; its log, or an error on any ngspice error."""
     shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
                 folder / ".spiceinit")
-    (folder / "devices.sp").write_text(deck(corner))
+    (folder / name).write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder, env=env, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
                             timeout=600)
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-        raise CharacteriseError(f"ngspice failed at {corner['name']}: {(result.stdout + result.stderr)[-400:]}")
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or "rror" in log:
+        raise CharacteriseError(f"ngspice failed on {name}: {log[-400:]}")
+    return log
+
+
+def measure(corner, folder):
+    try:
+        run_deck(folder, "devices.sp", deck(corner))
+    except CharacteriseError as error:
+        raise CharacteriseError(f"at {corner['name']}: {error}") from None
     temp = corner["temp"]
     nmos_sweep, pmos_sweep = sweep(folder / "nmos.txt"), sweep(folder / "pmos.txt")
     nmos = constants(*nmos_sweep, temp)

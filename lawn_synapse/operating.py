@@ -5,17 +5,15 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
+
+from . import characterise, design
 
 ROOT = Path(__file__).resolve().parent.parent
 NODESET = ROOT / "design" / "nodeset.spice"
 PARAMS = ROOT / "design" / "bench_params.spice"
-LIMITS = ROOT / "signoff" / "memcell.limits.toml"
 NETLISTS = [ROOT / "netlists" / "holdcore.spice", ROOT / "netlists" / "memcell.spice"]
 
 # inner nets of the memcell that keep their names in the extracted netlist
@@ -34,13 +32,13 @@ class OperatingError(RuntimeError):
     pass
 
 
-def conditions(path=LIMITS):
+def conditions(path=characterise.LIMITS):
     """(vdd, temp) of the corners, one for each supply, lowest supply first.
 
     A deck knows its supply but not its temperature, so the hints are chosen
     by supply, and two corners on one supply must share their temperature."""
     found = {}
-    for corner in tomllib.loads(Path(path).read_text())["corner"]:
+    for corner in characterise.corners(path).values():
         vdd, temp = float(corner["vdd"]), float(corner["temp"])
         if found.setdefault(vdd, temp) != temp:
             raise OperatingError(f"corners at {vdd:g} V run at {found[vdd]:g} C and {temp:g} C")
@@ -134,25 +132,15 @@ def lines(points, vcm, prefix):
     return written
 
 
-def vcm_of(path=PARAMS):
-    match = re.search(r"(?m)^\.param vcm = (\S+)", Path(path).read_text())
-    if not match:
-        raise OperatingError(f"{path} sets no vcm")
-    return float(match[1])
-
-
 def measure(start, vdd, temp):
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-        (folder / "op.sp").write_text(deck(start, vdd, temp))
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=600)
-        log = result.stdout + result.stderr
-        if result.returncode != 0 or "rror" in log or not (folder / "op.txt").is_file():
-            raise OperatingError(f"ngspice failed: {log[-400:]}")
+        try:
+            log = characterise.run_deck(folder, "op.sp", deck(start, vdd, temp))
+        except characterise.CharacteriseError as error:
+            raise OperatingError(str(error)) from None
+        if not (folder / "op.txt").is_file():
+            raise OperatingError("ngspice wrote no op.txt")
         return parse((folder / "op.txt").read_text(), vdd), log
 
 
@@ -173,7 +161,7 @@ def main(argv=None):
             print(f"{start} at {vdd:g} V, {temp:g} C: hold at {points[vdd]['hold']:.4f} V"
                   + (f"; {'; '.join(steps)}" if steps else ""))
         written += ["", f"* {start}: S {'high' if level else 'low'}, {across:g} V across, hold at vmid"]
-        written += lines(points, vcm_of(), PREFIX[start])
+        written += lines(points, design.load()["memcell"]["vcm"], PREFIX[start])
     Path(args.out).write_text("\n".join(written) + "\n")
     print(args.out)
     return 0

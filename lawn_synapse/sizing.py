@@ -339,7 +339,7 @@ def bench_parameters(found):
             f".param ibias = {IBIAS_UA:g}u\n"
             f".param cbias = {CBIAS_PF:g}p\n"
             f".param vcm = {VCM:g}\n"
-            f".param vmid = {middle:.3f}\n"
+            f".param vmid = {nominal_state(found):.3f}\n"
             f".param tmid = {time * 1e3:.3f}m\n")
 
 

@@ -87,7 +87,7 @@ Sizes have one source, design/sizes.json, written by lawn_synapse/sizing.py toge
 | design | sizes.json, bench_params.spice, hand_states.json, nodeset.spice, devices.json |
 | netlists | SPICE netlists, one for each cell |
 | benches | ngspice decks and their post scripts |
-| signoff | configurations (memcell_characterise.toml runs outside CI), the locked limits and the list of open items |
+| signoff | configurations (memcell_common.toml holds the cells, simulator set-up and shared benches of memcell.toml and memcell_characterise.toml, which runs outside CI), the locked limits and the list of open items |
 | doc | design review table, hold leakage study, memcell operating points, schematic results, memcell layout, corner crossings, the planned memcell revision |
 | tests | pytest files, with own inputs in tests/cases |
 

@@ -13,7 +13,7 @@ A bench that starts the memcell from a set state puts `.ic` on the hold node at 
 | hyst, zc_mc | XDUT | S high, 0 V, rising as the sine | write |
 | hold_state | XR, XZ, XW | one cell for each of the starts above | read, hold, write |
 
-ngspice's transient operating point is switched off by `optran 1 1 1 0 10u 0` in the [spice] init of signoff/memcell.toml and signoff/memcell_characterise.toml. Its fallback starts the run with uic, which sets only the piece of the hold net that the `.ic` names. On the extracted netlist the MIM's other pieces then start at 0 V and pull the hold node to the ground plate within nanoseconds. With the fallback off, an operating point that does not converge voids the run. Gmin and source stepping stay enabled, and each use is counted in section 3.
+ngspice's transient operating point is switched off by `optran 1 1 1 0 10u 0` in the [spice] init of signoff/memcell_common.toml, which both memcell configurations include. Its fallback starts the run with uic, which sets only the piece of the hold net that the `.ic` names. On the extracted netlist the MIM's other pieces then start at 0 V and pull the hold node to the ground plate within nanoseconds. With the fallback off, an operating point that does not converge voids the run. Gmin and source stepping stay enabled, and each use is counted in section 3.
 
 The retention, window, pulse, sedge and array benches set no state with `.ic`. They program each state with S high for 2 ms and read it there, so their start is not a figure, and they take no hints.
 
