@@ -442,8 +442,107 @@ The drawn memcell was extracted and run outside CI. Its extracted operating poin
    * - RR-1, revised
      - The stop is no coupling into the bias node. ib moves 0.4 mV over the edge in a run that ends, ngspice names ib only because it is the first node of the bench that no source holds, 100 Newton iterations stop at the same instant, and the kit's induced gate noise changed nothing.
      - A stress bench reproduces the stop, its cause is found part by part, and it is removed in the design (order of work, step 7).
-     - Open. The stop moves with every change of the netlist or the options. In the full schematic run of this revision the sf_hot pulse run stopped at 7.02 ms, where the fs_cold run had stopped at 6.60 ms before. With 2,000 DC iterations (itl1) instead of the default the operating point of the shorted-plate fault's tt retention run converged without gmin stepping, to within 2 mV of the stepped one, and the run then stopped at the first S edge (2.004 ms), so that fault was not caught. The option was not needed once the hints were chosen by supply and was left at its default, so the catch of that fault still rests on a run that the open S-edge defect can stop.
+     - Open, with the stress bench's populations in section 9. The stop moves with every change of the netlist or the options. In the full schematic run of this revision the sf_hot pulse run stopped at 7.02 ms, where the fs_cold run had stopped at 6.60 ms before. With 2,000 DC iterations (itl1) instead of the default the operating point of the shorted-plate fault's tt retention run converged without gmin stepping, to within 2 mV of the stepped one, and the run then stopped at the first S edge (2.004 ms), so that fault was not caught. The option was not needed once the hints were chosen by supply and was left at its default, so the catch of that fault still rests on a run that the open S-edge defect can stop.
 
 KLU was taken out of the three Monte Carlo decks. With the hints every operating point of those benches converges with the sparse solver, and without KLU an extracted mc_pair sample takes about 5 s against 29 s (memcell operating-point report, sections 3 and 5). No deck uses KLU now.
 
 Two further results of this revision are open. The extracted zc_mc run of the working copy missed zero_cross_mc in one sample, 2.09 % at ff_cold (sample 23), where the schematic holds 1.25 % at most, and this is the first extracted zc_mc run whose start reached the set state. The 0.45 um PMOS end dummies on E1 leak 87.9 pA at ff and 85 C, 5.5 % of the 1.61 nA write current, against at most 1.1 % on TW and Z (hold leakage study, section 5), which is a term of the write asymmetry at hot, fast corners that was not simulated in the cell.
+
+9. S-edge stop on the stress bench
+==================================
+
+The pulse bench loses its time step on S edges (RR-1), so a bench was built that drives many S edges in one run. benches/sedge_stress.sp applies 1,000 write pulses of 0.5 V and 10 us at a 20 us period with S high, with the read at +0.5 V and S low in the second half of every period, as the pulse bench does. The trains alternate, 20 incremental pulses first and then 26 decremental and 40 incremental ones in turn, because a decremental pulse moves the state about 1.56 times as far as an incremental one, so the state swings about mid-window. The cell starts from the nominal state by .ic with the operating-point hints. The bench prints edges_completed, the S edges whose ramp has ended by the last time point of the run, against the 2,000 driven. The stretch rows edges_completed (five corners) and edges_completed_mc (10 samples at fs_cold and at ff_cold) read it in signoff/memcell_characterise.toml, so one population is 25 runs. A run takes about 3 CPU-min on the schematic at tt (76,500 time points). tests/test_benches.py checks the count on the ideal cell, for a whole run and for runs that end 1 ns before and 1 ns after the end of an edge.
+
+Every population below was run with ``signoff sim signoff/memcell_characterise.toml sedge_stress --schematic`` in a copy of the project that differs from this commit only where the table says. A stopped run is void in signoff, so the edges it passed are read from its log. Every stop fell on an S edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - population
+     - runs that stopped
+     - stops (corner, sample, S edges passed)
+   * - the cell of this commit, the project's options (Gear, abstol 1e-14, rshunt 1e15, reltol 1e-3)
+     - 7 of 25
+     - ff_cold nominal 1,780; ff_cold samples 2 (336), 4 (864), 7 (1,923) and 9 (1,023); fs_cold samples 3 (62) and 4 (1,428). 43,416 edges passed in all, one stop in about 6,200 edges.
+   * - break-before-make driver of the T-switch (below)
+     - 21 of 25
+     - every ff_cold and fs_cold run but ff_cold sample 8 and fs_cold sample 1, and tt nominal (1,514). 21,153 edges passed, one stop in about 1,000.
+   * - the cell of this commit, reltol 1e-4
+     - 4 of 25
+     - ff_cold samples 1 (52), 2 (800), 6 (935) and 7 (84). 43,871 edges passed. A run takes 1.9 times the time points (144,300 at tt).
+   * - the cell of this commit, abstol 1e-12
+     - 4 of 25
+     - ff_cold samples 1 (129) and 2 (992), fs_cold samples 2 (1,914) and 10 (72). 45,107 edges passed.
+   * - the cell of this commit, Gear of order 1 (maxord=1)
+     - 1 of the first 3
+     - tt nominal (1,828); the rest of the population was not run.
+   * - SB through an ideal 10 Mohm and 10 fF to the T-switch, so that its gates ramp over about 100 ns
+     - 1 of the first 4
+     - tt nominal (353); the rest of the population was not run.
+   * - SB of the T-switch from an ideal source complementary to S, the cell's inverter left in place
+     - 0 of 25
+     - none; all 50,000 edges passed.
+   * - the shunt pair held off by ideal ramps from 200 ns before each S rise to 200 ns after each S fall, the series pair on S and the inverter
+     - 1 of the first 7
+     - fs_cold nominal (1,866); the rest of the population was stopped once a run had stopped.
+   * - the series pair closed by ideal ramps 200 ns after each S rise and opened 200 ns before each S fall, the shunt pair on S and the inverter
+     - 1 of the first 7
+     - fs_cold nominal (1,037); the rest of the population was stopped once a run had stopped.
+
+The pulse bench was run as a population too, the nominal run and 10 samples at each of tt, fs_cold and ff_cold (``signoff sim signoff/memcell.toml pulse --corner CORNER --samples 10 --schematic``), on the cell and options of this commit. No tt run stopped. At fs_cold 3 of 11 stopped (the nominal run and sample 6 at 6.60 ms, sample 7 at 10.71 ms) and at ff_cold 1 of 11 (sample 7 at 10.54 ms). No fix entered the design, so there is no population after one.
+
+The mechanism of RR-1, revised, is refuted. A break-before-make driver (SWB = NAND(S, SHB), SW = NOT SWB, SH = NOR(S, SW), SHB = NOT SH, each stage of the least hv gate length, 12 devices in place of the inverter) never leaves a series and a shunt switch on together, and its population stopped three times as often as the present cell's. Drawn in a working copy, that cell measured 3,410.9 um2 and was clean in DRC and LVS, but the removed-guard-ring fault no longer routed and holdcore no longer built with the widened-hold-switch patch, and at the S rising edge after 1 ms of hold it moved G by 0.287 % of the window (s_rise_dump at ff_cold) against 0.112 % for the present cell. It did not enter the design. A version whose four stages pull up and down through their own limiters from VBP and IBIAS, so that the switch gates ramp over tens of ns, stopped within the first eight S edges in each of six stopped runs that were repeated with it, so it did not reach a population either.
+
+Tighter or looser tolerances, Gear of order 1, and an RC on SB each moved the stops to other runs and other edges, and none of them removed them. A stopped run cuts its step to 2.5e-18 s, and ngspice names ib because it is the first node of the bench that no source holds. In the one stop that was traced step by step (ff_cold sample 1 with reltol 1e-4), S was 30 ns into its rise at 1.17 V, the inverter was pulling SB down from 3.6 V, and Z, M and F, joined through the shunt switches, had fallen 50 mV in the last 12 ns. The part that carries the stop is the SB that the cell makes for its T-switch. With SB from a source of the bench, ramped with S on the same breakpoints, all 25 runs ended, and with the cell's inverter driving only the series PMOS (the shunt pair held off) or only the shunt NMOS pair (the series pair held off), runs still stopped. Every SB made inside the cell that was tried stopped: the inverter, the break-before-make driver, the inverter slowed by an RC, and the current-limited driver. The only cure found so far is an SB driven from outside the cell with S, which needs a complementary write-enable port that the architecture's port list does not hold (architecture, section 1). That is a decision for the architecture, so the cause is found but not removed. RR-1 stays open, and steps_inc and steps_dec keep their rows for the schematic in signoff/pending.
+
+The run figures of this revision are unchanged from section 8, because no change entered the cell or the options. On the extracted cell at tt, in a working copy with the layout and ``parasitics = "rc"`` and the project's options, every row but the pulse rows has a figure (listed below), and the pulse run stopped at 10.56 ms, as before. With reltol 1e-4 that run ended (61,392 time points), but its incremental train from the low end stopped moving G at 1.197 uS after about 20 pulses, 0.28 uS above Gmin and short of the 10 % point at 2.166 uS, so the row had no figure there either. In the run with the project's options the incremental train stalled in the same way, at 1.137 uS, before the run stopped. That stall of the extracted incremental write at the low end is a new finding for the extracted sign-off (order of work, step 8).
+
+The figures of the extracted cell at tt are listed below with the worst of the schematic over its corners from the clean-clone CI run of commit 64f22c0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - row
+     - schematic, worst corner
+     - extracted, tt
+   * - gmax_gmin
+     - 11.45 (ss_hot)
+     - 14.72
+   * - gmin (uS)
+     - 0.650 (sf_hot)
+     - 0.913
+   * - zero_cross (%)
+     - 0.108 (ff_cold)
+     - 0.091
+   * - retention (%)
+     - 0.359 (ff_cold)
+     - 0.380
+   * - mismatch, sigma (%)
+     - 1.29
+     - 1.25 (tt, 40 samples)
+   * - supply (uA)
+     - 37.4
+     - 32.7
+   * - lobe_fall
+     - 1.480
+     - 1.531
+   * - steps_inc, steps_dec
+     - no figure at fs_cold (the run stops)
+     - no figure (the run stops at 10.56 ms)
+   * - array_wrong, array_disturb (%)
+     - 0, 0.0133
+     - 0, 0.0043
+   * - s_rise_dump (%)
+     - 0.112 (sf_hot)
+     - 0.290
+   * - read_linearity (%)
+     - 529.9 (sf_hot)
+     - 395.8
+   * - zero_cross_mc (%)
+     - 1.25 (ff_cold, sample 9)
+     - 1.41 (tt, sample 23)
+   * - hold_state (mV, %)
+     - 4.27 (sf_hot, sample 36)
+     - 2.34 (tt, sample 38)

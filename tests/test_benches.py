@@ -15,16 +15,17 @@ from lawn_synapse import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 MOCK = ROOT / "tests" / "cases" / "mock_memcell.spice"
-POSTS = {"hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py", "zc_mc": "zc_post.py",
+POSTS = {"sedge_stress": "state_post.py", "hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py", "zc_mc": "zc_post.py",
          "read_lin": "read_lin_post.py", "mc_pair": "state_post.py", "write_mc": "state_post.py",
          "hold_state": "state_post.py"}
 
 
-def run(bench, folder, mock=MOCK):
-    """The deck as signoff would run it, with the ideal cell in place of memcell."""
+def run(bench, folder, mock=MOCK, edit=None):
+    """The deck as signoff would run it, with the ideal cell in place of memcell; edit changes its text."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    lines = (edit(text) if edit else text).splitlines()
     header = [lines[0], f".param vdd=3.3 vmid=1.0 tmid=0.3m ibias=1u vcm=1.65 cbias={sizing.CBIAS_PF:g}p",
               f".include {ROOT / 'design' / 'nodeset.spice'}", f".include {mock}"]
     (folder / "run.sp").write_text("\n".join(header + lines[1:]) + "\n")
@@ -130,6 +131,26 @@ def test_array_counts_cells_that_cannot_be_written(tmp_path):
 def test_sedge(tmp_path):
     found = run("sedge", tmp_path)
     assert found["dump_pct"] == pytest.approx([0.0, 0.0], abs=0.01)
+
+
+def test_sedge_stress_passes_every_edge(tmp_path):
+    # 10 mV a pulse from the 1.0 V state: 20 incremental pulses down to 0.8 V,
+    # 26 decremental up to 1.06 V, and the later trains end on the 0.4 V clamp
+    found = run("sedge_stress", tmp_path)
+    assert found["edges_completed"] == [2000]
+    assert found["edges_driven"] == [2000]
+    assert found["hold_most"][0] == pytest.approx(1.06, abs=0.01)
+    assert found["hold_least"][0] == pytest.approx(0.4, abs=0.01)
+    assert found["hold_err_mv"] == pytest.approx([0], abs=1e-6)
+
+
+@pytest.mark.parametrize("past, edges", [("- 1n", 20), ("+ 1n", 21)])
+def test_sedge_stress_counts_an_edge_once_its_ramp_has_ended(tmp_path, past, edges):
+    # a run that ends just before or just after the end of the 11th rising ramp
+    end = f".tran 0.1u {{t0 + 10 * period + edge {past}}} 0 2u"
+    found = run("sedge_stress", tmp_path, edit=lambda text: text.replace(".tran 0.1u {tend} 0 2u", end))
+    assert found["edges_completed"] == [edges]
+    assert found["edges_driven"] == [2000]
 
 
 def test_write_mc(tmp_path):

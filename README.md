@@ -73,7 +73,7 @@ Further targets are listed below.
 | make devices | rewrites design/devices.json, the hv MOS sweeps that the hand analysis reads |
 | make results | rewrites doc/schematic_results.md from the memcell sign-off run, with the write path from the last `make characterise` run |
 | make nodeset | rewrites design/nodeset.spice, the operating-point hints of the benches that set the hold node, from tt schematic operating points |
-| make characterise | runs signoff/memcell_characterise.toml: the Monte Carlo rows of pulse trains, write_direction (40 samples at tt, ss_hot and ff_cold) and steps_mc (20 samples at tt), which take too long for CI and never run in it |
+| make characterise | runs signoff/memcell_characterise.toml: the Monte Carlo rows of pulse trains, write_direction (40 samples at tt, ss_hot and ff_cold) and steps_mc (20 samples at tt), and the S-edge stress bench (2,000 S edges a run at the five corners and 10 samples at fs_cold and ff_cold, rows edges_completed and edges_completed_mc), which take too long for CI and never run in it |
 
 ## 4. Files
 
