@@ -116,5 +116,9 @@ let disturb = max(disturb, change)
 let change = abs(g21_5 - g21_4) / (g21_1 - g21_0) * 100
 let disturb = max(disturb, change)
 echo "disturb_pct = $&disturb"
+
+* time points, for the bench budget
+let points = length(time)
+echo "array time points: $&points"
 .endc
 .end

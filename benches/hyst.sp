@@ -31,6 +31,8 @@ wrdata hyst_1k.txt vd ip
 let h = v(xdut.hold)[1]
 echo "f1k_hold_set = $&vmid" > start.txt
 echo "f1k_hold_first = $&h" >> start.txt
+let points = length(time)
+echo "hyst 1k time points: $&points"
 
 alterparam freq = 1.5k
 reset
@@ -41,6 +43,8 @@ wrdata hyst_1k5.txt vd ip
 let h = v(xdut.hold)[1]
 echo "f1k5_hold_set = $&vmid" >> start.txt
 echo "f1k5_hold_first = $&h" >> start.txt
+let points = length(time)
+echo "hyst 1k5 time points: $&points"
 
 alterparam freq = 5k
 reset
@@ -51,6 +55,8 @@ wrdata hyst_5k.txt vd ip
 let h = v(xdut.hold)[1]
 echo "f5k_hold_set = $&vmid" >> start.txt
 echo "f5k_hold_first = $&h" >> start.txt
+let points = length(time)
+echo "hyst 5k time points: $&points"
 
 alterparam freq = 10k
 reset
@@ -61,5 +67,7 @@ wrdata hyst_10k.txt vd ip
 let h = v(xdut.hold)[1]
 echo "f10k_hold_set = $&vmid" >> start.txt
 echo "f10k_hold_first = $&h" >> start.txt
+let points = length(time)
+echo "hyst 10k time points: $&points"
 .endc
 .end

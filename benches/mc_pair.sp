@@ -47,5 +47,9 @@ echo "a_g_first = $&ga" >> start.txt
 echo "b_hold_set = $&vmid" >> start.txt
 echo "b_hold_first = $&hb" >> start.txt
 echo "b_g_first = $&gb" >> start.txt
+
+* time points, for the bench budget
+let points = length(time)
+echo "mc_pair time points: $&points"
 .endc
 .end

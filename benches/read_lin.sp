@@ -103,5 +103,9 @@ echo "low_hold_first = $&h" >> start.txt
 let h = v(xhigh.hold)[1]
 echo "high_hold_set = $&vmid" >> start.txt
 echo "high_hold_first = $&h" >> start.txt
+
+* time points, for the bench budget
+let points = length(time)
+echo "read_lin time points: $&points"
 .endc
 .end

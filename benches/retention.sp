@@ -118,5 +118,9 @@ foreach case mid_zero mid_pos mid_neg
   echo "{$case}_before = $&before" >> retention.txt
   echo "{$case}_after = $&after" >> retention.txt
 end
+
+* time points, for the bench budget
+let points = length(time)
+echo "retention time points: $&points"
 .endc
 .end

@@ -57,5 +57,9 @@ let high_pct = 100 * abs(high_after - high_before) / 0.5 / (gmax - gmin)
 let low_pct = 100 * abs(low_after - low_before) / 0.5 / (gmax - gmin)
 echo "dump_pct = $&high_pct"
 echo "dump_pct = $&low_pct"
+
+* time points, for the bench budget
+let points = length(time)
+echo "sedge time points: $&points"
 .endc
 .end

@@ -80,5 +80,9 @@ foreach stop te tf tg tl tm tn
   let ua = idd * 1e6
   echo "idd_ua = $&ua"
 end
+
+* time points, for the bench budget
+let points = length(time)
+echo "window time points: $&points"
 .endc
 .end

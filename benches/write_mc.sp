@@ -73,5 +73,9 @@ let g = g0 / 0.5
 echo "w_hold_set = $&vmid" > start.txt
 echo "w_hold_first = $&h" >> start.txt
 echo "w_g_first = $&g" >> start.txt
+
+* time points, for the bench budget
+let points = length(time)
+echo "write_mc time points: $&points"
 .endc
 .end

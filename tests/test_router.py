@@ -73,6 +73,42 @@ def test_risers_of_two_nets_keep_a_track_apart():
                 assert abs(x - other) >= PITCH
 
 
+def test_a_bus_is_moved_until_every_riser_has_room(monkeypatch):
+    # B's bus first takes the track nearest its median, 500, where B's narrow
+    # pin at 4,000 would need a riser down through A's; the retries ban that
+    # track and the next ones until B's bus lies above A's risers
+    block = Block("retry")
+    router = Router(block)
+    tried = []
+    buses = Router.buses
+    monkeypatch.setattr(Router, "buses", lambda self, fixed=None, banned=None:
+                        tried.append(buses(self, fixed, banned)) or tried[-1])
+    router.add("A", "Metal2", pad(block, "Metal2", 0, 0, width=300))
+    router.add("A", "Metal2", pad(block, "Metal2", 0, 1500, width=300))
+    router.add("B", "Metal2", pad(block, "Metal2", 0, 4000, width=300))
+    router.add("B", "Metal2", pad(block, "Metal2", 10000, 0, width=300))
+    router.add("B", "Metal2", pad(block, "Metal2", 10000, 500, width=300))
+    drawn = router.route()
+    assert tried[0]["B"] == 500
+    assert len(tried) > 1
+    assert drawn["B"][0] == tried[-1]["B"] > max(b for x, a, b, net in router.risers if net == "A")
+
+
+def test_risers_of_one_net_closer_than_a_track_are_joined(tmp_path):
+    block = Block("merged")
+    router = Router(block)
+    boxes = {"a1": pad(block, "Metal2", 0, 0, width=300), "a2": pad(block, "Metal2", 400, 1500, width=300),
+             "a3": pad(block, "Metal2", 400, 5000, width=300)}
+    for box in boxes.values():
+        router.add("A", "Metal2", box)
+    router.route()
+    xs = sorted({x for x, _, _, net in router.risers if net == "A"})
+    assert len(xs) == 2 and 0 < xs[1] - xs[0] < PITCH
+    found = nets_of(block, tmp_path, {name: ("Metal2", box[0][0] + 50, box[0][1] + 150)
+                                      for name, box in boxes.items()})
+    assert found["a1"] is not None and found["a1"] == found["a2"] == found["a3"]
+
+
 def test_a_terminal_with_no_room_fails():
     block = Block("crowded")
     router = Router(block)

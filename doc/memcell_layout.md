@@ -37,6 +37,25 @@ The planted faults that touch the layout are listed below, with what each gave i
 | tests/faults/missized_pair_device.patch | XNA at W/5 and L/5, in a row of its own | builds, DRC clean, LVS matches (3340 um2) |
 | tests/faults/widened_hold_switch.patch | S2 30 um wide, 30 fingers | builds, DRC clean, LVS matches (4520 um2) |
 
+### 3.1 Cost of the extracted benches
+
+Every memcell bench with a transient prints the count of its time points. The table below gives, for the nominal run of each bench at tt, the time points and the CPU seconds of one ngspice run on the schematic and on the extracted cell. The run folders came from `signoff sim signoff/memcell.toml BENCH --corner tt --samples 0` (with `--schematic` for the first), one in this tree and one in a working copy with the memcell's layout and `parasitics = "rc"`, and each deck was run once more by hand under /usr/bin/time, three at a time on six otherwise loaded cores. The extracted pulse run stopped on an S edge at 10.56 ms (design review, section 9), so its figures cover that part of the run.
+
+| bench | time points, schematic | time points, extracted | CPU s, schematic | CPU s, extracted | extracted over schematic, per point |
+|---|---|---|---|---|---|
+| window | 1,715 | 1,711 | 5.7 | 27.1 | 4.8 |
+| hyst | 16,032 | 16,032 | 28.1 | 197.9 | 7.0 |
+| retention (85 C) | 4,050 | 4,050 | 24.3 | 159.5 | 6.6 |
+| mc_pair | 208 | 208 | 1.2 | 5.2 | 4.2 |
+| array | 1,709 | 1,699 | 20.0 | 129.1 | 6.5 |
+| sedge | 1,443 | 1,449 | 3.3 | 20.9 | 6.4 |
+| read_lin | 712 | 703 | 6.1 | 34.7 | 5.7 |
+| zc_mc | 2,008 | 2,008 | 4.9 | 23.3 | 4.7 |
+| hold_state | 71 | 70 | 2.3 | 4.5 | 2.0 |
+| pulse | 33,613 | 19,975 (stopped) | 102.0 | 392.1 | 6.5 |
+
+The extracted cell takes the time points of the schematic, so its cost is in the point itself, 4.2 to 7.0 times a schematic one for every bench whose transient dominates, against the target of 3.5. The short benches (mc_pair, hold_state) are dominated by their operating point. Only tt was measured, and the row floors of the extracted sign-off, with its fault runs, are not given yet (order of work, step 8).
+
 ## 4. Earlier floorplan
 
 The floorplan before this one drew ten groups, each in its own ring, with dummies of the full row length, and packed them in shelves. On the sizes before the present ones it measured 15,018 um2 in signoff, and its extracted run is recorded in this file at commit 8eb9724. Those figures do not describe the present layout, which has not been through the extracted benches.
