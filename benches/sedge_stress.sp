@@ -82,8 +82,10 @@ if falls > pulses
 end
 let done = rises + falls
 let driven = 2 * pulses
+let missed = driven - done
 echo "edges_completed = $&done"
 echo "edges_driven = $&driven"
+echo "edges_missed = $&missed"
 echo "sedge_stress ended at $&tlast s"
 
 * the state's range over the run, from the hold node

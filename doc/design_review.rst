@@ -451,7 +451,7 @@ Two further results of this revision are open. The extracted zc_mc run of the wo
 9. S-edge stop on the stress bench
 ==================================
 
-The pulse bench loses its time step on S edges (RR-1), so a bench was built that drives many S edges in one run. benches/sedge_stress.sp applies 1,000 write pulses of 0.5 V and 10 us at a 20 us period with S high, with the read at +0.5 V and S low in the second half of every period, as the pulse bench does. The trains alternate, 20 incremental pulses first and then 26 decremental and 40 incremental ones in turn, because a decremental pulse moves the state about 1.56 times as far as an incremental one, so the state swings about mid-window. The cell starts from the nominal state by .ic with the operating-point hints. The bench prints edges_completed, the S edges whose ramp has ended by the last time point of the run, against the 2,000 driven. The stretch rows edges_completed (five corners) and edges_completed_mc (10 samples at fs_cold and at ff_cold) read it in signoff/memcell_characterise.toml, so one population is 25 runs. A run takes about 3 CPU-min on the schematic at tt (76,500 time points). tests/test_benches.py checks the count on the ideal cell, for a whole run and for runs that end 1 ns before and 1 ns after the end of an edge.
+The pulse bench loses its time step on S edges (RR-1), so a bench was built that drives many S edges in one run. benches/sedge_stress.sp applies 1,000 write pulses of 0.5 V and 10 us at a 20 us period with S high, with the read at +0.5 V and S low in the second half of every period, as the pulse bench does. The trains alternate, 20 incremental pulses first and then 26 decremental and 40 incremental ones in turn, because a decremental pulse moves the state about 1.56 times as far as an incremental one, so the state swings about mid-window. The cell starts from the nominal state by .ic with the operating-point hints. The bench prints edges_completed, the S edges whose ramp has ended by the last time point of the run, the 2,000 driven, and the difference (edges_missed), which its rows hold at 0. The stretch rows edges_completed (five corners) and edges_completed_mc (10 samples at fs_cold and at ff_cold) read it in signoff/memcell_characterise.toml, so one population is 25 runs. A run takes about 3 CPU-min on the schematic at tt (76,500 time points). tests/test_benches.py checks the count on the ideal cell, for a whole run and for runs that end 1 ns before and 1 ns after the end of an edge.
 
 Every population below was run with ``signoff sim signoff/memcell_characterise.toml sedge_stress --schematic`` in a copy of the project that differs from this commit only where the table says. A stopped run is void in signoff, so the edges it passed are read from its log. Every stop fell on an S edge.
 
@@ -476,10 +476,10 @@ Every population below was run with ``signoff sim signoff/memcell_characterise.t
      - ff_cold samples 1 (129) and 2 (992), fs_cold samples 2 (1,914) and 10 (72). 45,107 edges passed.
    * - the cell of this commit, Gear of order 1 (maxord=1)
      - 1 of the first 3
-     - tt nominal (1,828); the rest of the population was not run.
+     - tt nominal (1,828); the rest of the population was stopped once a run had stopped.
    * - SB through an ideal 10 Mohm and 10 fF to the T-switch, so that its gates ramp over about 100 ns
      - 1 of the first 4
-     - tt nominal (353); the rest of the population was not run.
+     - tt nominal (353); the rest of the population was stopped once a run had stopped.
    * - SB of the T-switch from an ideal source complementary to S, the cell's inverter left in place
      - 0 of 25
      - none; all 50,000 edges passed.

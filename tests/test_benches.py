@@ -15,9 +15,9 @@ from lawn_synapse import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 MOCK = ROOT / "tests" / "cases" / "mock_memcell.spice"
-POSTS = {"sedge_stress": "state_post.py", "hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py", "zc_mc": "zc_post.py",
+POSTS = {"hyst": "hyst_post.py", "pulse": "pulse_post.py", "retention": "retention_post.py", "zc_mc": "zc_post.py",
          "read_lin": "read_lin_post.py", "mc_pair": "state_post.py", "write_mc": "state_post.py",
-         "hold_state": "state_post.py"}
+         "hold_state": "state_post.py", "sedge_stress": "state_post.py"}
 
 
 def run(bench, folder, mock=MOCK, edit=None):
@@ -139,6 +139,7 @@ def test_sedge_stress_passes_every_edge(tmp_path):
     found = run("sedge_stress", tmp_path)
     assert found["edges_completed"] == [2000]
     assert found["edges_driven"] == [2000]
+    assert found["edges_missed"] == [0]
     assert found["hold_most"][0] == pytest.approx(1.06, abs=0.01)
     assert found["hold_least"][0] == pytest.approx(0.4, abs=0.01)
     assert found["hold_err_mv"] == pytest.approx([0], abs=1e-6)
@@ -151,6 +152,7 @@ def test_sedge_stress_counts_an_edge_once_its_ramp_has_ended(tmp_path, past, edg
     found = run("sedge_stress", tmp_path, edit=lambda text: text.replace(".tran 0.1u {tend} 0 2u", end))
     assert found["edges_completed"] == [edges]
     assert found["edges_driven"] == [2000]
+    assert found["edges_missed"] == [2000 - edges]
 
 
 def test_write_mc(tmp_path):
