@@ -496,7 +496,7 @@ The mechanism of RR-1, revised, is refuted. A break-before-make driver (SWB = NA
 
 Tighter or looser tolerances, Gear of order 1, and an RC on SB each moved the stops to other runs and other edges, and none of them removed them. A stopped run cuts its step to 2.5e-18 s, and ngspice names ib because it is the first node of the bench that no source holds. In the one stop that was traced step by step (ff_cold sample 1 with reltol 1e-4), S was 30 ns into its rise at 1.17 V, the inverter was pulling SB down from 3.6 V, and Z, M and F, joined through the shunt switches, had fallen 50 mV in the last 12 ns. The part that carries the stop is the SB that the cell makes for its T-switch. With SB from a source of the bench, ramped with S on the same breakpoints, all 25 runs ended, and with the cell's inverter driving only the series PMOS (the shunt pair held off) or only the shunt NMOS pair (the series pair held off), runs still stopped. Every SB made inside the cell that was tried stopped: the inverter, the break-before-make driver, the inverter slowed by an RC, and the current-limited driver. The only cure found so far is an SB driven from outside the cell with S, which needs a complementary write-enable port that the architecture's port list does not hold (architecture, section 1). That is a decision for the architecture, so the cause is found but not removed. RR-1 stays open, and steps_inc and steps_dec keep their rows for the schematic in signoff/pending.
 
-The run figures of this revision are unchanged from section 8, because no change entered the cell or the options. On the extracted cell at tt, in a working copy with the layout and ``parasitics = "rc"`` and the project's options, every row but the pulse rows has a figure (listed below), and the pulse run stopped at 10.56 ms, as before. With reltol 1e-4 that run ended (61,392 time points), but its incremental train from the low end stopped moving G at 1.197 uS after about 20 pulses, 0.28 uS above Gmin and short of the 10 % point at 2.166 uS, so the row had no figure there either. In the run with the project's options the incremental train stalled in the same way, at 1.137 uS, before the run stopped. That stall of the extracted incremental write at the low end is a new finding for the extracted sign-off (order of work, step 8).
+The run figures of this revision are unchanged from section 8, because no change entered the cell or the options. On the extracted cell at tt, in a working copy with the layout and ``parasitics = "rc"`` and the project's options, every row but the pulse rows has a figure (listed below), and the pulse run stopped at 10.56 ms, as before. With reltol 1e-4 that run ended (61,392 time points), but its incremental train from the low end stopped moving G at 1.197 uS after about 20 pulses, 0.28 uS above Gmin and short of the 10 % point at 2.166 uS, so the row had no figure there either. In the run with the project's options the incremental train stalled in the same way, at 1.137 uS, before the run stopped. That stall of the extracted incremental write at the low end is a new finding for the extracted sign-off (order of work, step 8). The incremental train also stalls near the low end at the other four corners, short of the 10 % point, because the extracted coupling from SB to Z takes charge off the hold capacitor at each rise of S.
 
 The figures of the extracted cell at tt are listed below with the worst of the schematic over its corners from the clean-clone CI run of commit 64f22c0.
 

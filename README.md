@@ -11,7 +11,7 @@ The cells and libraries of the project are listed below.
 | lawn_synapse.tech | laygo2 technology for SG13G2 and a writer to klayout.db | built |
 | lawn_synapse.primitives | hv MOS rows with end dummies, rows of several devices in a given finger order, cascoded current mirrors (nmos and pmos), common-centroid differential pair, ptap and ntap guard rings, transmission gate, cap_cmim unit array | built; one test cell each, clean in DRC and LVS |
 | holdcore | hold switch and 2 pF cap_cmim hold capacitor | layout clean in DRC and LVS |
-| memcell | the VDCCTA memristor cell | schematic with every series gate and drawn dummy, measured by every bench at every corner, with the six planted faults of the specification caught; layout drawn at 3,377.5 um2 and clean in DRC and LVS in a working copy of the sign-off configuration, built by `make layout`, not yet signed off |
+| memcell | the VDCCTA memristor cell | schematic with every series gate and drawn dummy, measured by every bench at every corner, with the six planted faults of the specification caught; layout drawn at 3,377.5 um2 and clean in DRC and LVS in a working copy of the sign-off configuration, built by `make layout`, not yet signed off. After extraction its incremental pulse train stalls near the low end, so steps_inc is missed |
 | cab2x2, colreadout | 2x2 CAB and column read-out (stretch) | not built |
 
 The memcell ports are listed below. VCM is a fixed 1.65 V at every corner, and every bench drives it so.
